@@ -1,0 +1,37 @@
+# ullshaper: build, simulate and sign off.
+#   make sim      the modulator at typical: DC inputs and a short sine (codes, swings)
+#   make test     what CI runs before sign-off: the logic build and the pytest suite
+#   make signoff  the whole sign-off run (minutes; only SIGNOFF PASS is signed off)
+#   make review   the design-review runs kept as benches (quantizer, clocks, corners)
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CONFIG  := signoff/ullshaper.toml
+BUILD   := build
+
+.PHONY: all rtl sim test signoff review clean
+
+all: rtl
+
+# The DWA logic compiled for ngspice's d_cosim (Icarus): build/rtl/dwa_cosim.vvp
+rtl: $(BUILD)/rtl/dwa_cosim.vvp
+
+$(BUILD)/rtl/dwa_cosim.vvp: rtl/dwa_cosim.sv rtl/dwa.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/dwa_cosim.sv rtl/dwa.sv
+
+sim: rtl
+	signoff sim $(CONFIG) dc --corner tt --at dcin=0.7
+	signoff sim $(CONFIG) sine --corner tt
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+review: rtl
+	for c in tt ss_hot; do signoff sim $(CONFIG) quant --corner $$c; done
+	for c in tt ss_cold ss_hot ff_hot; do signoff sim $(CONFIG) clkgen --corner $$c; done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,134 @@
+* int1: first integrator of ullshaper (delaying, fully differential, SC).
+*
+*   x1[n+1] = x1[n] + b1 (u[n] - v[n]),  b1 = Cs1/Ci1 = 4 Cu / 8 Cu = 0.5
+*
+* Cu = 375 fF cap_mim_m3_1 (13.7 um square); every capacitor is built of
+* separate unit instances so that each unit draws its own mismatch.
+* Per side: Cs1 = 4 Cu samples the input, 4 DAC units Cu (one per DWA unit),
+* Ci1 = 8 Cu in feedback. Cs1 and the DAC units share one top-plate node
+* (tp/tn): phase 1 holds it at VCM, phase 2 joins it to the OTA summing node.
+*
+* Phase 1 (p1, p1d): bottom plates of Cs1 on the input (bottom-plate sampling:
+*   the top-plate switch opens on p1, the input switch 2 ns later on p1d);
+*   DAC bottom plates reset to VCM.
+* Phase 2 (p2, p2d): top plates on the summing node, Cs1 bottom plates at VCM
+*   (charge Cs1 (u/2) moves onto Ci1), and from p2r (phi2dac, about 15 ns after
+*   p1 falls) each DAC unit's bottom plate goes to VREFP or VREFN:
+*   unit i, positive side: VREFP when a_i (sel_i and phi2dac), VREFN when b_i
+*   (not sel_i and phi2dac); the negative side mirrored. The selected units
+*   thus subtract v = (n - 2) 0.45 V from the input charge.
+* Polarity: the INP side feeds the OTA's inn, whose feedback comes from outp,
+*   so outp rises with INP (non-inverting, as the loop equations want).
+* rstn low shorts Ci1 (reset of the modulator).
+*
+* Switch sizes (lvt devices: at VDD = 1.62 V a standard-Vt gate at mid-rail
+* is tens of kohm): input TG Ron about 2-3 kohm at ss_cold over 0.45..1.35 V,
+* Ron x Cs1 <= 5 ns (architecture budget 12 ns); summing-node TG carries
+* 3 pF: W = 20/20 for Ron about 0.7 kohm at ss_cold (Ron x C about 2 ns).
+.subckt int1 vdd vss inp inn outp outn vcm vrefp vrefn ib rstn
++ p1 p1b p1d p1db p2 p2b p2d p2db
++ a0 a0b a1 a1b a2 a2b a3 a3b b0 b0b b1 b1b b2 b2b b3 b3b
+
+* the OTA: summing nodes sp (OTA inp) and sn (OTA inn)
+xota vdd vss sp sn outp outn vcm ib p1 p1b p2 p2b ota1
+
+* reset control: rst = not rstn (minimum inverter, static)
+xrin rst rstn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrip rst rstn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* ---------------- positive side (INP), top plate tp -> summing node sn
+* Cs1: 4 units, bottom plate bp
+xcsp0 tp bp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcsp1 tp bp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcsp2 tp bp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcsp3 tp bp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+* input switch (p1d): lvt TG, W 6/6 (Ron x Cs1 about 5 ns at ss_cold)
+xsinpn inp p1d bp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsinpp inp p1db bp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Cs1 bottom plate to VCM in phase 2 (p2d): carries the 1.5 pF charge, W 10/10
+xsbpn bp p2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsbpp bp p2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* top plate to VCM in phase 1 (p1): 3 pF of Cs1 and DAC, W 10/10
+xstpn tp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstpp tp p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* top plate to the summing node in phase 2 (p2): W 20/20
+xsspn tp p2 sn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xsspp tp p2b sn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* DAC units, positive side: bottom plates dp0..dp3
+xcdp0 tp dp0 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcdp1 tp dp1 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcdp2 tp dp2 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcdp3 tp dp3 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xdacp0 vdd vss dp0 vcm vrefp vrefn p1d p1db a0 a0b b0 b0b dacsw
+xdacp1 vdd vss dp1 vcm vrefp vrefn p1d p1db a1 a1b b1 b1b dacsw
+xdacp2 vdd vss dp2 vcm vrefp vrefn p1d p1db a2 a2b b2 b2b dacsw
+xdacp3 vdd vss dp3 vcm vrefp vrefn p1d p1db a3 a3b b3 b3b dacsw
+* Ci1: 8 units from outp to sn, with the reset switch
+xcip0 sn outp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcip1 sn outp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcip2 sn outp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcip3 sn outp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcip4 sn outp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcip5 sn outp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcip6 sn outp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcip7 sn outp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xrstpn sn rst outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrstpp sn rstn outp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---------------- negative side (INN), top plate tn -> summing node sp
+xcsn0 tn bn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcsn1 tn bn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcsn2 tn bn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcsn3 tn bn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xsinnn inn p1d bn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsinnp inn p1db bn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsbnn bn p2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsbnp bn p2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstnn tn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstnp tn p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xssnn tn p2 sp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xssnp tn p2b sp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* DAC units, negative side: a_i takes them to VREFN, b_i to VREFP (mirrored)
+xcdn0 tn dn0 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcdn1 tn dn1 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcdn2 tn dn2 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcdn3 tn dn3 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xdacn0 vdd vss dn0 vcm vrefn vrefp p1d p1db a0 a0b b0 b0b dacsw
+xdacn1 vdd vss dn1 vcm vrefn vrefp p1d p1db a1 a1b b1 b1b dacsw
+xdacn2 vdd vss dn2 vcm vrefn vrefp p1d p1db a2 a2b b2 b2b dacsw
+xdacn3 vdd vss dn3 vcm vrefn vrefp p1d p1db a3 a3b b3 b3b dacsw
+xcin0 sp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcin1 sp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcin2 sp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcin3 sp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcin4 sp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcin5 sp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcin6 sp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcin7 sp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xrstnn sp rst outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrstnp sp rstn outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire loads (array routing before layout)
+cwtp tp vss 40f
+cwtn tn vss 40f
+cwsp sp vss 20f
+cwsn sn vss 20f
+cwbp bp vss 15f
+cwbn bn vss 15f
+cwop outp vss 30f
+cwon outn vss 30f
+.ends int1
+
+* One DAC unit's bottom-plate switches: VCM in phase 1 (p1d), then in phase 2
+* the "a" reference (ra) when a is high or the "b" reference (rb) when b is
+* high. TGs of lvt devices, W 3/3: Ron about 4 kohm at ss_cold, Ron x Cu
+* about 1.5 ns (budget 2 ns).
+.subckt dacsw vdd vss d vcm ra rb p1d p1db a ab b bb
+xvn d p1d vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xvp d p1db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xan d a ra vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xap d ab ra vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbn d b rb vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbp d bb rb vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cw d vss 8f
+.ends dacsw

@@ -1,0 +1,97 @@
+# Design failures
+
+Each design failure met while building ullshaper: what failed, its cause, and
+the fix. Newest last.
+
+## clkgen: non-overlap too short at first
+- Failed: the first cut gave 2.7 ns of p1/p2 non-overlap, with only 0.56 ns
+  between p1d falling and p2 rising (bench `clkgen`, tt).
+- Cause: the NOR that makes p2 read the p1d pin directly, so p2 rose as soon
+  as p1d crossed its threshold.
+- Fix: each NOR reads the other phase's delayed pin through two slow
+  inverters; gap p1d-to-p2 0.99 ns at tt, 0.78 ns at ff_hot.
+
+## clkgen: lat rose almost with p1d
+- Failed: lat rose 0.4 ns after p1d fell, before the bottom-plate switches
+  had fully opened.
+- Cause: lat was started from p1 itself.
+- Fix: lat starts from the same slowed copy of p1d that releases p2 (lat at
+  2.96 ns, tt).
+
+## Logic bridge: lclk read as unknown on its edges
+- Failed: the pointer went unknown in the first co-simulation, and the
+  wrapper printed its unknown-output error.
+- Cause: an adc_bridge with in_low below in_high passes the 1 ns lclk edge as
+  an unknown level for a moment; the flops kept the X.
+- Fix: one threshold, in_low = in_high = VDD/2, on every bridge into the logic.
+
+## Icarus: $isunknown of an inline concatenation
+- Failed: the wrapper's unknown watch fired with sel and dout both known.
+- Cause: in Icarus 13, `$isunknown({a, b})` on an inline concatenation
+  returned 1 for known operands.
+- Fix: the watch tests the output wire `dq` itself.
+
+## ngspice control blocks: `>` is a redirect
+- Failed: a bench's `if (a > b)` wrote a file instead of comparing.
+- Cause: ngspice reads `>` in a control line as an output redirect.
+- Fix: benches compare with `gt`, `lt`, `ge`, `le` and join with `or`.
+
+## bias and ota1: a zero-current state
+- Failed: at power-up the OTA references could rest with no current (seen
+  in the OTA start-up transient).
+- Cause: with the PMOS cascode bias vbpc at VDD every cascode was off, so the
+  reference branch carried nothing and the bias sink pulled ib low without
+  effect on vbpc.
+- Fix: the vbpc generator's sink copies an uncascoded mirror of ib
+  (MP9 into MN9), so a low ib forces vbpc down and the all-off state cannot
+  hold.
+
+## ota1: DC gain 52 dB in the first cut
+- Failed: `ota1_ac` gave 52 dB at tt (limit 60 dB).
+- Cause: the lvt PMOS top current sources sat only 50 to 70 mV above their
+  saturation voltage.
+- Fix: wider and longer top sources at 0.33 V source-drain, and L = 1
+  cascodes: 69.0 dB at tt, 65.2 dB at ss_hot.
+
+## OTA AC benches: operating point unlike the transient
+- Failed: the .op after the settled transient put the outputs at a rail.
+- Cause: junction leakage against 1e12 ohm holds, with the common-mode loop
+  open at DC, pulled the floating nodes away.
+- Fix: each held node follows the node across its capacitor plus the voltage
+  that capacitor had at the end of the transient (cap-following holds).
+
+## ota1: flicker noise of the output sinks
+- Failed: ota1's input-referred noise was 218 nV/rtHz at 1 kHz, 18.3 uVrms in
+  10 Hz to 20 kHz at tt, 98 % from the 9 um^2 output current sinks.
+- Cause: small-area NMOS sinks with a large gm, whose 1/f noise reaches the
+  output unattenuated.
+- Fix: larger sinks (W 18, L 2): 114 nV/rtHz and 9.7 uVrms. A larger sink
+  would load the CMFB control node and is left for the noise stretch row.
+
+## cmp: thresholds moved by the latch's state
+- Failed: the first comparator's trip points moved by hundreds of mV
+  (bench `quant`, tt).
+- Cause: the StrongARM outputs drove the NAND SR latch directly, so their load
+  depended on the latch's state; with floating inputs on the summing caps,
+  that imbalance moved the decision.
+- Fix: each StrongARM output goes through two equal inverters before the latch.
+
+## qsum: standard-Vt switches at ss_cold
+- Failed: at 1.62 V and -40 C the top-plate reset left 1.6 mV and decisions
+  came out wrong (bench `quant`, ss_cold).
+- Cause: standard-Vt transmission gates barely conduct near 0.9 V there.
+- Fix: lvt switches. Their larger charge injection when p1d opens moves every
+  threshold 4 to 5 % outward (24 to 36 mV in y); open, see the pending list.
+
+## noise bench: no data for .noise after the transient
+- Failed: `.noise` stopped with "no data saved for Noise analysis".
+- Cause: the save list of the settling transient also applies to `.noise`.
+- Fix: `delete all` between the transient and the noise runs.
+
+## noise bench: closed-loop referral read the OTA noise high
+- Failed: ota1's input noise read 114 nV/rtHz at 1 kHz with a series source
+  inside the closed integrator, 19 % above the open-loop figure.
+- Cause: a series voltage source does not charge the input pair's gate
+  capacitance (about 1.1 pF) as the device's own noise does.
+- Fix: the bench measures ota1's input noise open loop (96 nV/rtHz at 1 kHz,
+  tt); the noise estimate itself refers charge on the sampling island.
