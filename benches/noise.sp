@@ -117,7 +117,7 @@ vrst rstn 0 dc {vdd} pwl(0 0 3u 0 3.01u {vdd})
 * ---- device under test: int1 (ota1 inside) with its bias block
 xb vdd 0 ibias ib1 ib2 bias
 xi vdd 0 inp inn x1p x1n vcm vrefp vrefn ib1 rstn
-+ p1 p1b p1d p1db p2 p2b p2d p2db
++ p1 p1b p1d p1db p2 p2b son sonb
 + son sonb son sonb 0 vdd 0 vdd 0 vdd 0 vdd son sonb son sonb int1
 * ota2's reference, so the bias block runs at its real load
 xpd ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58

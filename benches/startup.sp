@@ -45,27 +45,45 @@ cd0 dout0 0 20f
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)
 .csparam tramp={tramp}
 .csparam tend={tend}
+.csparam per={per}
 .option klu
 .tran 10n {tend}
 
 .control
 run
-let cm1 = abs((v(xdut.x1p) + v(xdut.x1n)) / 2 - v(vcm))
-let cm2 = abs((v(xdut.x2p) + v(xdut.x2n)) / 2 - v(vcm))
-let cmerr = cm1 * (cm1 ge cm2) + cm2 * (cm2 gt cm1)
-meas tran cmerr_end find cmerr at=$&tend
-meas tran cmerr_max max cmerr from=$&tramp to=$&tend
-if cmerr_end gt 25m
-* never settled: the figure is the run's length after the ramp
+* common modes sampled once a cycle at the end of phase 1 (CLK high, held
+* outputs), 5 ns before CLK falls: the settled value, not the switching edges
+let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2 - v(vcm)
+let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2 - v(vcm)
+let k = 0
+let tlast = tramp
+let nsamp = 0
+let worst_end = 0
+let ts = 10n + per / 2 - 5n
+while ts lt tend
+  meas tran e1 find cm1 at=$&ts
+  meas tran e2 find cm2 at=$&ts
+  let e = max(abs(e1), abs(e2))
+  if ts gt tramp
+    let nsamp = nsamp + 1
+    if e gt 25m
+      let tlast = ts
+    end
+    let worst_end = e
+  end
+  let k = k + 1
+  let ts = 10n + k * per + per / 2 - 5n
+end
+if nsamp lt 10
+  echo "ERROR: startup: too few samples after the ramp"
+end
+* never settled (still outside at the last sample): the run's length
+if worst_end gt 25m
   let t_us = (tend - tramp) * 1e6
 else
-  if cmerr_max gt 25m
-    meas tran tlast when cmerr=25m cross=last from=$&tramp
-    let t_us = (tlast - tramp) * 1e6
-  else
-    let t_us = 0
-  end
+  let t_us = (tlast - tramp) * 1e6
 end
-print t_us cmerr_end cmerr_max
+let cmerr_end_mv = worst_end * 1000
+print t_us cmerr_end_mv nsamp
 .endc
 .end

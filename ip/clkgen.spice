@@ -6,7 +6,7 @@
 *   p2        rises only once p1d is low; p1 rises only once p2d is low:
 *             the non-overlap is a loop through the loaded output nets, so
 *             the edge order holds at every corner
-*   lat       rises ~1 ns after p1d is low (~3 ns), falls ~25 ns (RC tap b)
+*   lat       rises ~1 ns after p1d is low (~3 ns), falls ~7 ns (RC tap q)
 *   p2r       rises ~15 ns (RC tap a), falls with p2 (AND with the p2 core)
 * tt: p1d +2.1, p2 +3.1, lat 3.0..24.9, p2r 14.9 ns; 31 uA with the bench
 * loads (mostly their C V f). The RC taps move from 11 ns (ff_hot) to
@@ -121,21 +121,16 @@ XT2D m2 p2dbt vdd vss clkgen_tg wn=0.84 wp=1.68
 XI2DBP p2dbt p2dbx vdd vss clkgen_inv wn=0.84 wp=2
 XI2DBF p2dbx p2db vdd vss clkgen_inv wn=3 wp=7
 
-* ---- delay line from p1d falling: tap a (~13 ns) -> p2r, tap b (~23 ns) -> lat
-* two RC sections, ~66 k and ~73 k of high-R poly into 7x7 um MIM (~105 fF)
+* ---- delay line from p1d falling: tap a (~13 ns) -> p2r, tap q (~7 ns) -> lat
+* tap a: ~100 k of high-R poly into a 7x7 um MIM (~105 fF)
 XIRD m1 r0 vdd vss clkgen_inv wn=0.84 wp=2
-XRA r0 ra vss sky130_fd_pr__res_high_po w=0.35 l=67
+XRA r0 ra vss sky130_fd_pr__res_high_po w=0.35 l=105
 XCA ra vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XRB ra rb vss sky130_fd_pr__res_high_po w=0.35 l=75
-XCB rb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * tap sensors: long, narrow devices keep the crowbar current of the slow
 * RC ramps to a few uA
 XITA ra ta vdd vss clkgen_inv wn=0.42 wp=0.84 l=0.5
-XITB rb tb vdd vss clkgen_inv wn=0.42 wp=0.84 l=0.5
 XITA2 ta tab vdd vss clkgen_inv wn=0.42 wp=1
 XITA3 tab tas vdd vss clkgen_inv wn=0.42 wp=1
-XITB2 tb tbb vdd vss clkgen_inv wn=0.42 wp=1
-XITB3 tbb tbs vdd vss clkgen_inv wn=0.42 wp=1
 
 * p2r = p2 core and tap a: falls with p2, rises at tap a
 XNR n2 tas p2rn vdd vss clkgen_nand2 wn=0.84 wp=1
@@ -146,9 +141,18 @@ XT2R p2rn p2rbt vdd vss clkgen_tg wn=0.84 wp=1.68
 XI2RBP p2rbt p2rbx vdd vss clkgen_inv wn=1.3 wp=3
 XI2RBF p2rbx p2rb vdd vss clkgen_inv wn=5 wp=12
 
-* lat = p1d low (read through the slow pair, ~1 ns after p1d) and tap b
-* not yet reached
-XNL s1 tbs latn vdd vss clkgen_nor2 wn=0.42 wp=1.68
+* lat = p1d low (read through the slow pair, ~1 ns after p1d) and tap q
+* not yet reached: a short evaluate window (~3 to ~7 ns). The StrongARM is
+* precharged, every node tied to VDD, for the rest of the cycle while the SR
+* latch holds the decision; a latched StrongARM left high for 20 ns flipped
+* in ngspice's large quiet time steps (see docs/failures.md).
+* Tap q: ~50 k of high-R poly into a 7x7 um MIM (~105 fF) from r0.
+XRQ r0 rq vss sky130_fd_pr__res_high_po w=0.35 l=50
+XCQ rq vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XITQ rq tq vdd vss clkgen_inv wn=0.42 wp=0.84 l=0.5
+XITQ2 tq tqb vdd vss clkgen_inv wn=0.42 wp=1
+XITQ3 tqb tqs vdd vss clkgen_inv wn=0.42 wp=1
+XNL s1 tqs latn vdd vss clkgen_nor2 wn=0.42 wp=1.68
 XILP latn latx vdd vss clkgen_inv wn=0.42 wp=1
 XILF latx lat vdd vss clkgen_inv wn=1 wp=2.5
 

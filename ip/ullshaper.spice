@@ -23,7 +23,7 @@ xclk vdd vss clk p1 p1b p1d p1db p2 p2b p2d p2db p2r p2rb lat clkgen
 
 * integrators
 xint1 vdd vss inp inn x1p x1n vcm vrefp vrefn ib1 rst_n
-+ p1 p1b p1d p1db p2 p2b p2d p2db
++ p1 p1b p1d p1db p2 p2b p2r p2rb
 + a0 a0b a1 a1b a2 a2b a3 a3b b0 b0b b1 b1b b2 b2b b3 b3b int1
 xint2 vdd vss x1p x1n x2p x2n vcm ib2 rst_n p1 p1b p1d p1db p2 p2b p2d p2db int2
 

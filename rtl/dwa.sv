@@ -10,7 +10,7 @@
 // comparator decision made after the release. While the internal reset is
 // held, ptr = 0, dout = 2 and sel = 4'b0011 (code 2) whatever c is, so an
 // unknown comparator state cannot reach sel or dout.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module dwa (
     input  logic       lclk,

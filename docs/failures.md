@@ -95,3 +95,48 @@ the fix. Newest last.
   capacitance (about 1.1 pF) as the device's own noise does.
 - Fix: the bench measures ota1's input noise open loop (96 nV/rtHz at 1 kHz,
   tt); the noise estimate itself refers charge on the sampling island.
+
+## Whole circuit: comparators flipped after a correct decision
+- Failed: in the first whole-circuit runs (`dc`, tt, +70 %) a few cycles in
+  sixty took code 0 or 1 where y called for 4; x2 then grew to 1.46 V and the
+  swing row failed (err_pct still 0.21 %).
+- Cause: with lat high for 20 ns after the decision, the latched StrongARMs
+  sat in quiet stretches where ngspice took 1 to 2 ns steps, and its Newton
+  solution landed the latches in their other state (all four at once, in one
+  step). With a 0.25 ns maximum step the same cycles held (scratch runs at
+  tt); limiting the step to 1 ns, trtol 1, or chgtol 1e-16 did not cure it.
+- Fix: a short evaluate window. lat now falls about 4 ns after it rises
+  (clkgen tap q), before the summing networks' reset at p2r; the StrongARM is
+  precharged for the rest of the cycle and the static SR latch holds the
+  decision. The precharge kickback lands on the floating summing caps and is
+  cleared by the p2r reset, as the reset's own kickback is.
+
+## d_cosim: time reversal in the Icarus shim
+- Failed: a whole-circuit run printed "Error: time reversal ... in Icarus
+  Shim VPI", which voids the run.
+- Cause: ngspice rejected an analog step after the logic had moved on; the
+  Icarus shim reports any step back of more than one tick, and the logic ran
+  at 1 ps precision.
+- Fix: the logic runs at 1 ns precision (its budget with the bridges is 4 ns),
+  so steps back within a nanosecond are within one tick.
+
+## int1: swing over the limit at -70 %
+- Failed: `dc` at tt gave swing_v 0.662 V at -70 % (limit 0.6 V), while the
+  code tracked within 0.21 % of span.
+- Cause: the input charge (Cs1 bottom plates to VCM on p2d) reached the
+  summing node at phase 2's start, 11 ns before the DAC charge (p2r), so x1
+  first swung by b1 u (0.32 V at 70 % of full scale) on top of its sampled
+  value before the DAC pulled it back.
+- Fix: the Cs1 bottom plates go to VCM on p2r, with the DAC units; both
+  charges arrive together and x1 moves by the net b1 (u - v) only.
+
+## DWA co-simulation: a select bit stuck for 23 cycles
+- Failed: `dc` at tt, +70 %: from cycle 128 the DAC applied three units while
+  DOUT read code 4; x1 and x2 ran to the rails (swing 1.86 V, err 2.9 %).
+- Cause: ngspice evaluates d_cosim at trial time points; when an analog step
+  was rejected after sel[3] had risen in Icarus, the event was lost on the
+  ngspice side, and Icarus, which cannot go back, never sent it again.
+- Fix: the co-simulation wrapper re-drives its outputs after every rising
+  lclk (complement for 1 ns, then the true value), so a lost event lasts one
+  cycle at most; sel then moves only while phi2dac is low. The RTL itself is
+  unchanged.
