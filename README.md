@@ -33,6 +33,59 @@ Loop (CIFF, delaying integrators): x1[n+1] = x1[n] + b1 (u[n] - v[n]),
 x2[n+1] = x2[n] + b2 x1[n], y[n] = u[n] + 4 x1[n] + 2 x2[n], v[n] = Q5(y[n]),
 so NTF = (1 - z^-1)^2 and STF = 1.
 
+## Results
+
+From `.ci/run` on a clean clone of commit `bb54ca3` (2026-12-23): its `signoff run`
+ended **SIGNOFF OPEN** (everything that failed is on `signoff/pending`). Worst
+figure over the corners tt, ss_cold, ss_hot and ff_hot unless the row names
+fewer; "schematic" means the leaf cells' SPICE with estimated wire loads, no
+layout extracted yet. Taken from that run's `spec/table.md`.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| sndr (model) | >= 78 dB | — | — | not measured: the model is not built (pending) |
+| sfdr (model) | >= 84 dBc | — | — | not measured: the model is not built (pending) |
+| agreement | <= 0.5 % of span | — | — | not measured: no dc post script yet (pending) |
+| ota1_gain | >= 60 dB | 65.2 dB | ss_hot | met, schematic |
+| ota1_pm | >= 60 deg | 80.9 deg | ff_hot | met, schematic |
+| ota1_cm_pm | >= 45 deg | 90.2 deg | ff_hot | met, schematic |
+| ota2_pm | >= 60 deg | 82.3 deg | ff_hot | met, schematic |
+| ota2_cm_pm | >= 45 deg | 89.3 deg | ff_hot | met, schematic |
+| startup | <= 20 us | 0 us | all corners | met, transistors (common modes inside 25 mV by the ramp's end) |
+| int1_settle | <= 160 ns | 106.9 ns | ss_cold | met, schematic (63.9 ns least); extracted layout not drawn yet |
+| track_tt | <= 1 % of span | 0.21 % | tt, -70 % | met, transistors |
+| swing_tt | <= 0.6 V | 0.229 V | tt, -70 % | met, transistors |
+| track | <= 1 % of span | 0.21 % | tt, -70 % | met, transistors |
+| swing | <= 0.6 V | 0.569 V | ss_hot, +70 % | met, transistors (little margin) |
+| power | <= 1.1 mW | 0.427 mW | tt | met, transistors (reference current 46.8 uA reported apart) |
+| logic_bench | 0 | 0 | — | met (4260 vectors) |
+| logic_reset | 0 | 0 | — | met |
+| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | — | — | not measured: no flow script yet (pending) |
+| sndr_stretch (stretch) | >= 84 dB | — | — | not measured (model) |
+| noise (stretch) | <= 25 uVrms | 32.4 uVrms | ff_hot | missed (22.2 to 32.4); an estimate from .noise, see `benches/noise.sp` |
+
+Codes at typical (run `signoff sim signoff/ullshaper.toml dc --corner tt
+--at dcin=-0.7,0,0.7`, 2026-12-23, the same figures as the CI run above): in
+the 120 cycles of the window, -70 % DC gives code 0 49 times and code 1 71
+times, 0 gives code 2 every cycle, and +70 % gives code 3 71 times and code 4
+49 times. So the two ±70 % runs use codes 0, 1, 3 and 4, and code 2 appears
+only at 0: a DC input settles into a limit cycle of the two codes around it.
+The architecture's loop equations (`model/loop.py`, its test in
+`tests/test_loop.py`) do the same: 48/72 and 72/48 at ±70 %, no code 2. The
+short sine of `make sim` (-3.5 dBFS, 10 kHz, 256 cycles; `signoff sim
+signoff/ullshaper.toml sine --corner tt`, 2026-12-23) uses all five codes
+(19, 73, 71, 75 and 18 times), with x1 swinging to 0.340 V and x2 to 0.240 V.
+At +70 % each of the four DAC units is selected 102 times in the 120 cycles
+(spread 0), and no unknown reached sel or DOUT after reset in any of these
+runs.
+
+## Runtime (review finding R4)
+
+- One `dc` point at ss_cold: 390 s (6.5 min) of wall time, inside a whole
+  `signoff run` with 7 jobs on 8 cores (run build/signoff/full1, 2026-12-23).
+- The whole `.ci/run` on a clean clone of commit `bb54ca3`: 13 min 50 s of wall
+  time on 8 cores (98 core-minutes).
+
 ## Blocks
 
 One leaf cell a file in `ip/`, hand-written SPICE on sky130_fd_pr devices,
@@ -73,3 +126,33 @@ the SKY130 kit under `$PDK_ROOT` (sky130A), and **signoff**, the project's
 sign-off command. signoff judges every row of the locked specification; its
 last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means that everything that failed stands in `signoff/pending`.
+
+## Design notes: where the build departs from the plan, and why
+
+- **Comparator strobe.** lat is high from about 3 ns to about 8 ns after
+  phase 1 falls (tt), not to 25 ns: a latched StrongARM left high through the
+  quiet part of phase 2 flipped in ngspice's large time steps. The decision is
+  held by the static SR latch; the precharge kickback lands on the floating
+  summing caps and is cleared by their reset at p2r (14 ns at tt).
+- **Input and DAC charge together.** int1's Cs1 bottom plates go to VCM on
+  p2r, with the DAC units, so x1 moves only by b1 (u - v); with the input
+  charge 11 ns ahead of the DAC's, x1 swung past 0.6 V at -70 %.
+- **Co-simulation re-drive.** `rtl/dwa_cosim.sv` sends each new output value
+  once more, 1 ns after the event (sel after any input change, DOUT after
+  lclk), because ngspice's d_cosim can lose an output event when it rejects
+  an analog step after Icarus has moved on. DOUT is valid from 2 ns after
+  lclk in co-simulation. The RTL (`rtl/dwa.sv`) is not affected.
+- Every failure met, with its cause and fix: `docs/failures.md`. Each
+  design-review finding, what was run and its result: `docs/review.md`.
+
+## Layout of the project
+
+| folder | what |
+|---|---|
+| `ip/` | one leaf cell a file, and the top `ullshaper.spice` |
+| `benches/` | plain ngspice decks: `dc`, `ota1_ac`, `ota2_ac`, `settle`, `startup`, `noise` (rows); `quant`, `clkgen`, `cosim`, `sine` (design and review benches) |
+| `rtl/` | the DWA logic and its co-simulation wrapper |
+| `model/` | the ideal loop of the architecture (`loop.py`) and the DWA pointer (`dwa.py`); the model of errors and noise is not built yet |
+| `signoff/` | `ullshaper.toml` (kind models), the locked limits copy, `pending` |
+| `tests/` | pytest, the Icarus bench of the logic (`tests/rtl/`), `faults/*.patch` |
+| `docs/` | `review.md`, `failures.md` |
