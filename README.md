@@ -35,7 +35,8 @@ so NTF = (1 - z^-1)^2 and STF = 1.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit `bb54ca3` (2026-12-23): its `signoff run`
+From `.ci/run` on a clean clone of commit `83cf79e` (2026-12-23; the same figures
+as that of `bb54ca3` before it): its `signoff run`
 ended **SIGNOFF OPEN** (everything that failed is on `signoff/pending`). Worst
 figure over the corners tt, ss_cold, ss_hot and ff_hot unless the row names
 fewer; "schematic" means the leaf cells' SPICE with estimated wire loads, no
@@ -83,8 +84,11 @@ runs.
 
 - One `dc` point at ss_cold: 390 s (6.5 min) of wall time, inside a whole
   `signoff run` with 7 jobs on 8 cores (run build/signoff/full1, 2026-12-23).
-- The whole `.ci/run` on a clean clone of commit `bb54ca3`: 13 min 50 s of wall
-  time on 8 cores (98 core-minutes).
+- The ss_cold point at +70 % in the `.ci/run` of commit `83cf79e`: 278 s (4.6 min),
+  with the other runs of that sign-off beside it.
+- The whole `.ci/run` on a clean clone: 13 min 50 s of wall time on 8 cores
+  (98 core-minutes) for commit `bb54ca3`, 10 min 24 s (77 core-minutes) for
+  commit `83cf79e`.
 
 ## Blocks
 

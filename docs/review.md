@@ -23,3 +23,27 @@ that run. A finding with nothing run yet says so and why.
 | case | finding | what was done | result |
 |---|---|---|---|
 | 1 | flicker noise of ota1 is in neither the noise budget nor the sndr row; it acts with a gain of about 2 at the input | bench `noise` measures ota1's input-referred 1/f noise from .noise at each corner, integrates it from 10 Hz to 20 kHz (lower band edge 10 Hz) and multiplies it by the charge gain (Cs1 + Cdac + Ctp)/Cs1 | flicker term 16.5 µVrms at tt (gain 2.045), 15.5 ss_cold, 17.9 ss_hot, 17.5 ff_hot; total estimate 28.2 µVrms at tt. Not yet in the model's sndr and sfdr runs: the model is not built; its description in signoff/pending carries the rule |
+
+## The benches at ss_cold and ss_hot
+
+What each row bench printed at the two slow corners, next to typical, in the
+`signoff run` of `.ci/run` on a clean clone of commit `83cf79e` (2026-12-23),
+leaf cells as schematics. The corners are not closed here: mismatch, the
+supply and passive crossings and the planted fault of the CMFB are listed in
+`signoff/pending` (key `corners`).
+
+| bench | tt | ss_cold | ss_hot | what is seen |
+|---|---|---|---|---|
+| `ota1_ac` gain / PM / CM PM | 69.0 dB / 81.8° / 90.3° | 68.0 dB / 82.9° / 90.5° | 65.2 dB / 82.6° / 90.5° | gain falls 3.8 dB at ss_hot (output conductance of the cascodes when hot); 5.2 dB above the limit |
+| `ota2_ac` PM / CM PM | 83.2° / 89.6° | 84.3° / 89.8° | 83.7° / 89.9° | no trend worth a note; ff_hot is the least (82.3°) |
+| `settle` t_ns | 71.2 | 106.9 | 104.5 | both slow corners about 1.5 times typical; 53 ns inside 160 ns on the schematic, before extraction. At ss_hot the 0.5 V step comes out at 0.461 V (0.494 V elsewhere) |
+| `startup` t_us (CM error at the end) | 0 (7.3 mV) | 0 (11.8 mV) | 0 (11.7 mV) | both common modes inside 25 mV by the end of the ramp at every corner; x2's common mode sits 12 mV low at the slow corners |
+| `dc` swing at -70 / 0 / +70 % | 0.229 / 0.000 / 0.223 V | 0.268 / 0.001 / 0.267 V | 0.456 / 0.000 / 0.569 V | the swing doubles at ss_hot (x2 0.569 V at +70 %): little margin to 0.6 V, the first thing to look at when the corners are closed |
+| `dc` codes at -70 % / +70 % | 0:49 1:71 / 3:71 4:49 | 0:49 1:70 2:1 / 2:1 3:70 4:49 | 0:51 1:67 2:2 / 2:3 3:66 4:51 | mean code within 0.21 % of span of ideal everywhere; at the slow corners code 2 appears 1 to 3 times, so there the ±70 % runs use all five codes |
+| `dc` power (reference current) | 0.427 mW (46.8 µA) | 0.375 mW (43.1 µA) | 0.379 mW (41.0 µA) | the power row is judged at tt only; the slow corners draw less |
+| `noise` in_uvrms (ota1 flicker term) | 28.2 (16.5) | 22.2 (15.4) | 29.0 (17.8) | the stretch target of 25 µVrms is missed at tt and ss_hot; ff_hot is the worst (32.4) |
+
+Not run at the slow corners in that run: `quant`, `clkgen`, `sine` and
+`cosim`, which carry no row (`make review` runs `quant` at tt and ss_hot and
+`clkgen` at the four corners; their last figures are in R1 and R2 above, from
+before the comparator strobe was shortened).
