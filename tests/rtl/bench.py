@@ -17,10 +17,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from model.dwa import Pointer  # noqa: E402
+from model.dwa import Pointer, selection  # noqa: E402
 
 SEED = 20261223
-THERMOMETER = [0b0000, 0b0001, 0b0011, 0b0111, 0b1111]
+
+
+def thermometer(n):
+    """The comparators' word for code n: the n lowest high."""
+    return selection(0, n)
 
 
 def word(rst_n, c, model, unknown=False):
@@ -47,14 +51,14 @@ def vectors(seed=SEED, random_cycles=4000):
     reset_with_unknowns()
     for a in range(5):  # every ordered pair of codes, as thermometer words
         for b in range(5):
-            out.append(word(1, THERMOMETER[a], model))
-            out.append(word(1, THERMOMETER[b], model))
+            out.append(word(1, thermometer(a), model))
+            out.append(word(1, thermometer(b), model))
     rng = random.Random(seed)
     for _ in range(random_cycles):  # any 4-bit word: bubbles too
         out.append(word(1, rng.randrange(16), model))
     reset_with_unknowns()
     for _ in range(200):
-        out.append(word(1, THERMOMETER[rng.randrange(5)], model))
+        out.append(word(1, thermometer(rng.randrange(5)), model))
     return out
 
 

@@ -25,6 +25,18 @@ module tb_dwa;
     int count, failures, unknown;
     string file;
 
+    // One comparison: an unknown counts in unknown and, like any mismatch,
+    // in failures; the first ten failures are printed.
+    task automatic check(input int k, input string what,
+                         input logic [3:0] got, input logic [3:0] want);
+        if ($isunknown(got)) unknown++;
+        if (got !== want) begin
+            failures++;
+            if (failures <= 10)
+                $display("mismatch: vector %0d %s %b, model %b", k, what, got, want);
+        end
+    endtask
+
     initial begin
         for (int i = 0; i < MAX; i++) vec[i] = 16'hxxxx;
         if (!$value$plusargs("vectors=%s", file)) begin
@@ -44,20 +56,10 @@ module tb_dwa;
             rst_n = vec[k][12];
             c = vec[k][13] ? 4'bxxxx : vec[k][11:8];
             #(T / 4);
-            if ($isunknown(sel)) unknown++;
-            if (sel !== vec[k][7:4]) begin
-                failures++;
-                if (failures <= 10)
-                    $display("mismatch: vector %0d sel %b, model %b", k, sel, vec[k][7:4]);
-            end
+            check(k, "sel", sel, vec[k][7:4]);
             #(T / 4) lclk = 1'b1;
             #(T / 4);
-            if ($isunknown(dout)) unknown++;
-            if (dout !== vec[k][2:0]) begin
-                failures++;
-                if (failures <= 10)
-                    $display("mismatch: vector %0d dout %0d, model %0d", k, dout, vec[k][2:0]);
-            end
+            check(k, "dout", {1'b0, dout}, {1'b0, vec[k][2:0]});
             #(T / 4) lclk = 1'b0;
         end
         $display("vectors = %0d", count);
