@@ -81,7 +81,8 @@ the fix. Newest last.
   came out wrong (bench `quant`, ss_cold).
 - Cause: standard-Vt transmission gates barely conduct near 0.9 V there.
 - Fix: lvt switches. Their larger charge injection when p1d opens moves every
-  threshold 4 to 5 % outward (24 to 36 mV in y); open, see the pending list.
+  threshold outward: 7.5 to 28.5 mV in y at tt and ss_hot (bench `quant`,
+  trip points in the review, R1); open, see the pending list.
 
 ## noise bench: no data for .noise after the transient
 - Failed: `.noise` stopped with "no data saved for Noise analysis".
@@ -136,7 +137,7 @@ the fix. Newest last.
 - Cause: ngspice evaluates d_cosim at trial time points; when an analog step
   was rejected after sel[3] had risen in Icarus, the event was lost on the
   ngspice side, and Icarus, which cannot go back, never sent it again.
-- Fix: the co-simulation wrapper re-drives its outputs after every rising
-  lclk (complement for 1 ns, then the true value), so a lost event lasts one
-  cycle at most; sel then moves only while phi2dac is low. The RTL itself is
-  unchanged.
+- Fix: the co-simulation wrapper sends each new output value once more: sel
+  shows its complement for 1 ns from 1 ns after any input change, DOUT from
+  1 ns after each rising lclk, then the true value again; the re-sent event
+  comes before phi2dac, which uses sel. The RTL itself is unchanged.

@@ -7,7 +7,7 @@ that run. A finding with nothing run yet says so and why.
 
 | id | finding (short) | test or run kept | result | run |
 |---|---|---|---|---|
-| R1 | qsum threshold caps left on their taps in reset: every threshold 0 | bench `quant` (ladder + 4 qsum + 4 cmp on the real clkgen): staircase ramp of y, trip point of each comparator; the whole circuit's code histogram in `dc` | trip points -703.5 / -232.5 / 232.5 / 702.5 mV at tt and -702.5 / -235.5 / 236.5 / 702.5 mV at ss_hot (ideal ±675, ±225): every comparator trips at its own threshold, 12 to 28 mV outward (charge injection of the lvt switches, open); five codes seen in the ramp at every corner. In `dc` at tt: codes 0 and 1 at -70 % (49, 71 of 120), code 2 at 0, codes 3 and 4 at +70 % (71, 49): the thresholds are not collapsed (that fault gives codes 0 and 4 only). Code 2 does not occur at ±70 %, as in the ideal loop equations (`model/loop.py`: 48/72 and 72/48), since a DC input settles into a limit cycle of its two neighbouring codes; the short sine (`sine`, tt) uses all five codes: 19, 73, 71, 75, 18 of 256 | `signoff sim signoff/ullshaper.toml quant --corner tt` and `--corner ss_hot` (run from a scratch header at tt and ss_hot, through signoff at ss_cold and ff_hot); `signoff sim signoff/ullshaper.toml dc --corner tt --at dcin=-0.7,0,0.7` and `... sine --corner tt` (2026-12-23; the dc figures equal those of the sign-off run named in the README); `pytest tests/test_loop.py` |
+| R1 | qsum threshold caps left on their taps in reset: every threshold 0 | bench `quant` (ladder + 4 qsum + 4 cmp on the real clkgen): staircase ramp of y, trip point of each comparator; the whole circuit's code histogram in `dc` | trip points -703.5 / -232.5 / 232.5 / 702.5 mV at tt and -702.5 / -235.5 / 236.5 / 702.5 mV at ss_hot (ideal ±675, ±225): every comparator trips at its own threshold, 7.5 to 28.5 mV outward (charge injection of the lvt switches, open); five codes seen in the ramp at every corner. In `dc` at tt: codes 0 and 1 at -70 % (49, 71 of 120), code 2 at 0, codes 3 and 4 at +70 % (71, 49): the thresholds are not collapsed (that fault gives codes 0 and 4 only). Code 2 does not occur at ±70 %, as in the ideal loop equations (`model/loop.py`: 48/72 and 72/48), since a DC input settles into a limit cycle of its two neighbouring codes; the short sine (`sine`, tt) uses all five codes: 19, 73, 71, 75, 18 of 256 | `signoff sim signoff/ullshaper.toml quant --corner tt` and `--corner ss_hot` (run from a scratch header at tt and ss_hot, through signoff at ss_cold and ff_hot); `signoff sim signoff/ullshaper.toml dc --corner tt --at dcin=-0.7,0,0.7` and `... sine --corner tt` (2026-12-23; the dc figures equal those of the sign-off run named in the README); `pytest tests/test_loop.py` |
 | R2 | comparator fired while qsum reset on phi2: decisions set by the reset edge | bench `quant` on the real clkgen phases: y at ±1 mV and ±8 mV either side of each measured trip point; decision time, lat and p2r printed | r2_wrong = 0 at tt, ss_hot, ss_cold and ff_hot; decision 1.54 ns at tt, 1.83 ns at ss_hot (budget 2 ns), 2.90 ns at ss_cold; p2r at 14.8 / 19.0 / 24.7 / 10.9 ns, after the decision at every corner. These figures were taken before lat was shortened (see below) | `quant` as above, maximum step 0.2 ns |
 | R3 | int1 settling at ss_hot over 160 ns before extraction | bench `settle` (int1 loaded by int2 and four qsum, real clkgen, bias, dacdrv), row int1_settle at every corner | schematic: 71.2 ns at tt, 104.5 ns at ss_hot, 104.2 ns at ss_cold, 61.8 ns at ff_hot (limit 160 ns, design target 140 ns at ss_hot); extracted layout not drawn yet | `signoff sim signoff/ullshaper.toml settle --corner C` for each corner (ss_cold and ff_hot before the Cs1 bottom-plate switch moved to p2r, tt and ss_hot after) |
 | R4 | CI runtime unmeasured, 30 to 35 min at best | wall time of one `dc` point at ss_cold, and of `.ci/run` | recorded in the README (section Runtime) | see the README |
