@@ -56,7 +56,7 @@ Cd2 d2 0 20f
 Cd1 d1 0 20f
 Cd0 d0 0 20f
 
-Xdrv vddd 0 s0 s1 s2 s3 p2r a0 a0b a1 a1b a2 a2b a3 a3b b0 b0b b1 b1b b2 b2b b3 b3b dacdrv
+Xdrv vddd 0 s0 s1 s2 s3 p2r a0 a0b a1 a1b a2 a2b a3 a3b b0 b0b b1 b1b b2 b2b b3 b3b c0 c0b dacdrv
 Ca0 a0 0 30f
 Ca0b a0b 0 30f
 Ca1 a1 0 30f
@@ -78,7 +78,7 @@ Cb3b b3b 0 30f
 * p2r of cycle 4 (p1 fall ~1859 ns); back again 60 ns into cycle 5
 Vx0 x0 0 pwl(0 0 1935n 0 1936n {vdd} 2326n {vdd} 2327n 0)
 Vx1 x1 0 pwl(0 {vdd} 1935n {vdd} 1936n 0 2326n 0 2327n {vdd})
-Xbbm vddb 0 x0 x1 0 0 p2r e0 e0b e1 e1b e2 e2b e3 e3b f0 f0b f1 f1b f2 f2b f3 f3b dacdrv
+Xbbm vddb 0 x0 x1 0 0 p2r e0 e0b e1 e1b e2 e2b e3 e3b f0 f0b f1 f1b f2 f2b f3 f3b g0 g0b dacdrv
 Ce0 e0 0 30f
 Ce0b e0b 0 30f
 Ce1 e1 0 30f

@@ -155,7 +155,7 @@ cwon outn 0 50f
 
 .control
 save v(outp) v(outn) v(sp) v(sn) v(inp) v(inn) v(x1.ctlc) i(vtp) i(vtn) i(vtc) i(vddo)
-alter r.x1.rctl resistance=1e15
+altermod sky130_fd_pr__res_generic_m1 rsh=1e12
 
 * 1. settle with the clocks running; end inside an integration phase (k = 30)
 tran 1n 11.88u

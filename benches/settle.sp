@@ -14,7 +14,7 @@
 xbias vdd 0 ibias ib1 ib2 bias
 xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db p2r p2rb lat clkgen
 xint1 vdd 0 inp inn x1p x1n vcm vrefp vrefn ib1 rst_n
-+ p1 p1b p1d p1db p2 p2b p2r p2rb
++ p1 p1b p1d p1db p2 p2b p2c p2cb
 + a0 a0b a1 a1b a2 a2b a3 a3b b0 b0b b1 b1b b2 b2b b3 b3b int1
 xint2 vdd 0 x1p x1n x2p x2n vcm ib2 rst_n p1 p1b p1d p1db p2 p2b p2d p2db int2
 xlad 0 vrefp vrefn t1 t2 t3 t4 t5 t6 t7 ladder
@@ -26,7 +26,7 @@ xc0 vdd 0 q0p q0n lat rst_n c0 c0b cmp
 xc1 vdd 0 q1p q1n lat rst_n c1 c1b cmp
 xc2 vdd 0 q2n q2p lat rst_n c2b c2 cmp
 xc3 vdd 0 q3n q3p lat rst_n c3b c3 cmp
-xdrv vdd 0 sel sel sel sel p2r a0 a0b a1 a1b a2 a2b a3 a3b b0 b0b b1 b1b b2 b2b b3 b3b dacdrv
+xdrv vdd 0 sel sel sel sel p2r a0 a0b a1 a1b a2 a2b a3 a3b b0 b0b b1 b1b b2 b2b b3 b3b p2c p2cb dacdrv
 
 vvdd vdds 0 {vdd}
 rvdd vdds vdd 0.5

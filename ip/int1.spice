@@ -11,8 +11,9 @@
 * Phase 1 (p1, p1d): bottom plates of Cs1 on the input (bottom-plate sampling:
 *   the top-plate switch opens on p1, the input switch 2 ns later on p1d);
 *   DAC bottom plates reset to VCM.
-* Phase 2 (p2): top plates on the summing node; from p2r (phi2dac, about
-*   15 ns after p1 falls) the Cs1 bottom plates go to VCM (charge Cs1 (u/2)
+* Phase 2 (p2): top plates on the summing node; from p2c (phi2dac through
+*   dacdrv's Cs1 leg, which matches the DAC legs' delay) the Cs1 bottom plates
+*   go to VCM (charge Cs1 (u/2)
 *   moves onto Ci1) and, at the same moment, each DAC unit's bottom plate goes
 *   to VREFP or VREFN, so x1 moves only by the net b1 (u - v): the input charge
 *   alone would first swing x1 by up to b1 u (0.32 V at 70 % of full scale):
@@ -28,7 +29,7 @@
 * Ron x Cs1 <= 5 ns (architecture budget 12 ns); summing-node TG carries
 * 3 pF: W = 20/20 for Ron about 0.7 kohm at ss_cold (Ron x C about 2 ns).
 .subckt int1 vdd vss inp inn outp outn vcm vrefp vrefn ib rstn
-+ p1 p1b p1d p1db p2 p2b p2r p2rb
++ p1 p1b p1d p1db p2 p2b p2c p2cb
 + a0 a0b a1 a1b a2 a2b a3 a3b b0 b0b b1 b1b b2 b2b b3 b3b
 
 * the OTA: summing nodes sp (OTA inp) and sn (OTA inn)
@@ -47,9 +48,10 @@ xcsp3 tp bp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 * input switch (p1d): lvt TG, W 6/6 (Ron x Cs1 about 5 ns at ss_cold)
 xsinpn inp p1d bp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsinpp inp p1db bp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Cs1 bottom plate to VCM from p2r, with the DAC: carries the 1.5 pF charge, W 10/10
-xsbpn bp p2r vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsbpp bp p2rb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Cs1 bottom plate to VCM on p2c, with the DAC: four DAC switches' width (12/12) for
+* four units, so Cs1 and each DAC unit charge with one time constant (Ron x Cu)
+xsbpn bp p2c vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xsbpp bp p2cb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 * top plate to VCM in phase 1 (p1): 3 pF of Cs1 and DAC, W 10/10
 xstpn tp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xstpp tp p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -84,8 +86,8 @@ xcsn2 tn bn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xcsn3 tn bn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xsinnn inn p1d bn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xsinnp inn p1db bn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsbnn bn p2r vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsbnp bn p2rb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsbnn bn p2c vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xsbnp bn p2cb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xstnn tn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xstnp tn p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xssnn tn p2 sp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16

@@ -93,9 +93,10 @@ XSb3p vcm  p2b rb1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 
 XSb4n vbref p2 rb2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.42 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSb4p vbref p2b rb2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* route from the sense caps (ctlc) to the sink gates (ctl): estimated wire resistance.
-* The AC bench opens it and injects across it to break the CMFB loop.
-Rctl ctlc ctl 2
+* route from the sense caps (ctlc) to the sink gates (ctl): a kit metal1 resistor,
+* about 1 ohm, so that the drawn cell keeps the two nets apart. The AC bench opens it
+* (altermod) and injects across it to break the CMFB loop.
+Rctl ctlc ctl sky130_fd_pr__res_generic_m1 w=0.5 l=4
 
 * ---- estimated wire loads
 Cw_inp inp vss 5f

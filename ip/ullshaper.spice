@@ -23,7 +23,7 @@ xclk vdd vss clk p1 p1b p1d p1db p2 p2b p2d p2db p2r p2rb lat clkgen
 
 * integrators
 xint1 vdd vss inp inn x1p x1n vcm vrefp vrefn ib1 rst_n
-+ p1 p1b p1d p1db p2 p2b p2r p2rb
++ p1 p1b p1d p1db p2 p2b p2c p2cb
 + a0 a0b a1 a1b a2 a2b a3 a3b b0 b0b b1 b1b b2 b2b b3 b3b int1
 xint2 vdd vss x1p x1n x2p x2n vcm ib2 rst_n p1 p1b p1d p1db p2 p2b p2d p2db int2
 
@@ -43,8 +43,9 @@ xc1 vdd vss q1p q1n lat rst_n c1 c1b cmp
 xc2 vdd vss q2n q2p lat rst_n c2b c2 cmp
 xc3 vdd vss q3n q3p lat rst_n c3b c3 cmp
 
-* DAC gate driver: a_i = sel_i and p2r, b_i = not sel_i and p2r
-xdrv vdd vss s0 s1 s2 s3 p2r a0 a0b a1 a1b a2 a2b a3 a3b b0 b0b b1 b1b b2 b2b b3 b3b dacdrv
+* DAC gate driver: a_i = sel_i and p2r, b_i = not sel_i and p2r, p2c = p2r
+* delayed as a_i (int1's Cs1 bottom plates)
+xdrv vdd vss s0 s1 s2 s3 p2r a0 a0b a1 a1b a2 a2b a3 a3b b0 b0b b1 b1b b2 b2b b3 b3b p2c p2cb dacdrv
 
 * ---- the logic: DWA pointer and output register, co-simulated in Icarus
 * input vector {rst_n, lclk = p1, c3..c0}, output vector {sel3..0, dout2..0}
