@@ -3,12 +3,14 @@
 #   make test     what CI runs before sign-off: the logic build and the pytest suite
 #   make signoff  the whole sign-off run (minutes; only SIGNOFF PASS is signed off)
 #   make review   the design-review runs kept as benches (quantizer, clocks, corners)
+#   make layout   int1 drawn by its klayout.db script: build/layout/int1.gds
 SHELL   := /bin/bash
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/ullshaper.toml
 BUILD   := build
 
-.PHONY: all rtl sim test signoff review clean
+.PHONY: all rtl layout sim test signoff review clean
 
 all: rtl
 
@@ -18,6 +20,13 @@ rtl: $(BUILD)/rtl/dwa_cosim.vvp
 $(BUILD)/rtl/dwa_cosim.vvp: rtl/dwa_cosim.sv rtl/dwa.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/dwa_cosim.sv rtl/dwa.sv
+
+# int1 drawn (GDS into build/layout/, never committed)
+layout: $(BUILD)/layout/int1.gds
+
+$(BUILD)/layout/int1.gds: layout/int1.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) layout/int1.py $@
 
 sim: rtl
 	signoff sim $(CONFIG) dc --corner tt --at dcin=0.7

@@ -6,14 +6,18 @@
 * VDD through 0.5 ohm with 1 nF at the pin.
 * Figures: err_pct (|mean code - ideal| / 4 x 100), swing_v (largest
 * |differential output| of either integrator), power_mw (mean VDD power),
-* iref_ua (mean current drawn from VREFP, reported apart), and the code
-* histogram and DWA unit use over the same 120 cycles.
+* iref_ua (mean current drawn from VREFP, reported apart), the code
+* histogram and DWA unit use over the same 120 cycles, and the quantizer's
+* decisions: y = u + 4 x1 + 2 x2 sampled as p1d falls against each
+* comparator's decision, wrong_decisions (cycles in which a comparator
+* decided against y by more than 50 mV) and the sampled swings.
 .param dcin=0.7
 .param per=390.625n
 .param t0=10n
-* window: cycles 32 .. 151 (reset released at 5 us, in cycle 12)
-.param tstart={t0+32*per}
-.param tstop={t0+152*per}
+* window: cycles 24 .. 143 (reset released at 3 us, in cycle 7)
+.param trst=3u
+.param tstart={t0+24*per}
+.param tstop={t0+144*per}
 
 .include ../ip/ullshaper.spice
 
@@ -26,9 +30,9 @@ cvdd vdd 0 1n
 * clock: 2.56 MHz, 1 ns edges, 50 ohm
 vclk clks 0 pulse(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
 rclk clks clk 50
-* reset: low for the first 5 us, while the OTAs' common-mode feedback
+* reset: low for the first 3 us, while the OTAs' common-mode feedback
 * pulls their outputs from the transient's first operating point to VCM
-vrst rsts 0 pwl(0 0 5u 0 5.001u {vdd})
+vrst rsts 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 rrst rsts rst_n 50
 * references and VCM: 50 ohm, 100 pF at the pin
 vrp vrps 0 1.35
@@ -55,13 +59,19 @@ cd0 dout0 0 20f
 
 .save v(dout2) v(dout1) v(dout0) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vvdd) i(vrp)
-* KLU: several times faster here than the default solver on this size
-.option klu
-.tran 10n {tstop+2n}
++ v(inp) v(inn) v(xdut.p1d) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3)
+* KLU: several times faster here than the default solver on this size.
+* reltol 2e-3 and a 40 ns maximum step take 0.63 of the CPU time (tt, +70 %:
+* mean code one count of 120 apart, sampled swing 4 mV apart, no wrong
+* decision); reltol 5e-3, a 100 ns maximum step or Gear integration let the
+* latched comparators flip in large steps and decide wrongly.
+.option klu reltol=2e-3
+.tran 10n {tstop+2n} 0 40n
 .csparam dcin={dcin}
 .csparam per={per}
 .csparam tstart={tstart}
 .csparam tstop={tstop}
+.csparam trst={trst}
 .csparam vsup={vdd}
 
 .control
@@ -81,6 +91,22 @@ let swing_v = max(swing1, swing2)
 let power_mw = -iavg * vsup * 1000
 let iref_ua = -irefp * 1e6
 * sample DOUT and sel once a cycle, mid phase 2 (300 ns after CLK rises)
+* decision instants: p1d falling, the first one in the window, then once a period
+let vh = vsup / 2
+meas tran tdec when v(xdut.p1d)=$&vh fall=1 from=$&tstart
+if (tdec - tstart) gt per
+  echo "ERROR: dc: no p1d edge in the first window cycle"
+end
+let dy = v(inp) - v(inn) + 4 * dx1 + 2 * dx2
+let th = vector(4)
+let th[0] = -0.675
+let th[1] = -0.225
+let th[2] = 0.225
+let th[3] = 0.675
+let nwrong = 0
+let decision_error_mv = 0
+let x1s = 0
+let x2s = 0
 let hist = vector(5) * 0
 let uses = vector(4) * 0
 let nsum = 0
@@ -112,6 +138,40 @@ while k lt 120
   let uses[1] = uses[1] + (ss1 gt vsup / 2)
   let uses[2] = uses[2] + (ss2 gt vsup / 2)
   let uses[3] = uses[3] + (ss3 gt vsup / 2)
+  * the decision of cycle k: y as p1d falls, the comparators 100 ns later
+  let td = tdec + k * per
+  let tc = td + 100n
+  meas tran ys find dy at=$&td
+  meas tran x1k find dx1 at=$&td
+  meas tran x2k find dx2 at=$&td
+  meas tran sc0 find v(xdut.c0) at=$&tc
+  meas tran sc1 find v(xdut.c1) at=$&tc
+  meas tran sc2 find v(xdut.c2) at=$&tc
+  meas tran sc3 find v(xdut.c3) at=$&tc
+  let x1s = max(x1s, abs(x1k))
+  let x2s = max(x2s, abs(x2k))
+  let dec = vector(4)
+  let dec[0] = sc0 / vsup
+  let dec[1] = sc1 / vsup
+  let dec[2] = sc2 / vsup
+  let dec[3] = sc3 / vsup
+  let bad = 0
+  let j = 0
+  while j lt 4
+    if abs(dec[j] - 0.5) lt 0.4
+      let nbad = nbad + 1
+    end
+    * signed distance of y past the threshold, on the side the decision denies
+    let against = (ys - th[j]) * (1 - 2 * (dec[j] gt 0.5))
+    if against gt 50m
+      let bad = 1
+    end
+    if against gt decision_error_mv / 1000
+      let decision_error_mv = against * 1000
+    end
+    let j = j + 1
+  end
+  let nwrong = nwrong + bad
   let k = k + 1
 end
 let mean_code = nsum / 120
@@ -120,10 +180,15 @@ let err_pct = abs(mean_code - ideal_code) / 4 * 100
 let codes_seen = (hist[0] gt 0) + (hist[1] gt 0) + (hist[2] gt 0) + (hist[3] gt 0) + (hist[4] gt 0)
 let use_spread = vecmax(uses) - vecmin(uses)
 if nbad gt 0
-  echo "ERROR: dc: $&nbad samples of DOUT unknown or out of range"
+  echo "ERROR: dc: $&nbad samples of DOUT or a comparator unknown or out of range"
 end
 print mean_code ideal_code err_pct swing_v swing1 swing2 power_mw iref_ua
+let wrong_decisions = nwrong
+let swing_sampled_v = max(x1s, x2s)
+let x1_sampled_v = x1s
+let x2_sampled_v = x2s
 print codes_seen use_spread nbad
+print wrong_decisions decision_error_mv swing_sampled_v x1_sampled_v x2_sampled_v
 let code0 = hist[0]
 let code1 = hist[1]
 let code2 = hist[2]

@@ -37,7 +37,8 @@ noise: input-referred circuit noise of int1 in the 20 kHz band (estimate from .n
 *   ota_thermal: phase 2, the rest, folded: ota1's thermal noise (about 87 %
 *                at tt) with the phase-2 switches (summing-node switch, Cs1
 *                bottom plates to VCM, DAC units to VREFP/VREFN) and references.
-* in = root-sum-square of the three. Lower band edge 10 Hz (the 1/f term grows
+* in = root-sum-square of the three, sw1 taken as the larger of its .noise value
+* and the equipartition value below. Lower band edge 10 Hz (the 1/f term grows
 * as sqrt(ln(fB/fL))). x1 is loaded in phase 2 only by the open switches of int2
 * and of the quantizer's summing networks (int2 samples x1 in phase 1, the
 * summing networks sit in reset in phase 2): 50 fF per side, estimated.
@@ -65,7 +66,7 @@ noise: input-referred circuit noise of int1 in the 20 kHz band (estimate from .n
 * Default solver (KLU breaks .noise). The circuit has no poly resistor; the
 * MOS switches make thermal noise in .noise, though the kit's lvt devices give
 * a little less than 4kT/Ron at Vds = 0, so sw1 reads 8 % (tt) to 17 %
-* (ss_cold) under sw1_ktc_uvrms.
+* (ss_cold) under sw1_ktc_uvrms; in_uvrms then takes sw1_ktc_uvrms.
 .param per=390.625n
 .csparam vsup={vdd}
 .csparam tper={per}
@@ -95,6 +96,9 @@ vinn inns 0 dc 0.9 ac 0.5 180
 rinn inns inn 100
 * temperature (for the kT/C check)
 btk tk 0 v=temper
+* one kit unit capacitor beside the circuit, read for Cs1 = 4 Cu: int1's own
+* devices are renumbered once its layout is extracted
+xcuref vcm 0 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 
 * ---- clocks, T = 390.625 ns, 1 ns edges: p2 high 5..193 ns, p2d falls 2 ns
 * later; p1 high 199..388 ns, p1d falls 2 ns later; DAC selects (phi2dac) high
@@ -339,7 +343,7 @@ set s2h = "$&s2h"
 setplot previous
 let s2w = onoise_spectrum[0]^2
 set s2w = "$&s2w"
-let cu = @c.xi.xcsp0.c1[capacitance]
+let cu = @c.xcuref.c1[capacitance]
 set cu = "$&cu"
 
 * 6. figures (squared integrals are V^2 of u_eq); a value left at its -1
@@ -361,13 +365,14 @@ let vth = $s2w*(fb - fl) + $s2h^2/osr
 let sw1_uvrms = sqrt(abs(v1))*1e6
 let ota_flicker_uvrms = sqrt(abs(vfl))*1e6
 let ota_thermal_uvrms = sqrt(abs(vth))*1e6
-let in_uvrms = sqrt(abs(v1 + vfl + vth))*1e6
 let ota_in_nv_1k = $oin1k*1e9
 let ota_in_nv_100k = $oin100k*1e9
 let ota_flk_check = $oflk*flicker_gain*1e6
 let cs1 = 4*$cu
 let ktc = sqrt(2*1.380649e-23*$tkel*flicker_gain/(cs1*osr))*1e6
 let sw1_ratio = sw1_uvrms/ktc
+let v1in = max(abs(v1), (ktc*1e-6)^2)
+let in_uvrms = sqrt(abs(v1in + vfl + vth))*1e6
 let ctp_ff = (flicker_gain - 2)*cs1*1e15
 echo "info: Cs1 = $&cs1 F per side; Ctp = $&ctp_ff fF per side"
 echo "info: sw1 against the kT/C of the phase-1 island, 2 kT (Cs1 + Cdac + Ctp)/(Cs1^2 OSR): $&sw1_ratio"

@@ -1,17 +1,44 @@
-ota2_ac: ota2 open-loop gain and the differential and common-mode loop gains in the integration phase
-* The OTA sits in the second integrator's integration-phase network (Ci2 across, Cs2
-* to its low-impedance side, the quantizer caps as load), fed by the bias block. The SC CMFB sets the operating point, so a transient with the
-* clocks running settles it first; the floating nodes (summing nodes, CMFB sense
-* node) are then held at their settled values through 1e12 ohm, the clocks are held
-* in the integration phase (p2 high), and .op and .ac follow.
+ota2_ac: ota2 open-loop gain and its differential and common-mode loop gains in both phases
+* The OTA sits in the second integrator's switched network, built from int2's own
+* switches and capacitors, and drives the four summing networks (qsum, with their
+* comparators) as in the top. The bias block feeds it. A transient with the clocks
+* running settles the SC CMFB; the floating nodes are then held at their settled
+* values through 1e12 ohm, and each phase is held in turn for .op and .ac:
+*   phase 2, integration: Cs2 on the summing node, Ci2 across; x2 loaded by the
+*     open switches of the summing networks and the wires
+*   phase 1, hold: Ci2 across; x2 loaded by the 8 summing caps through their
+*     switches, the summing networks' top plates floating on the comparators
 * Loop gains by double injection (Tian): a voltage and a current probe at each break,
 * the differential loop broken between the summing nodes and the OTA inputs, the CMFB
 * loop between the sense caps and the sink gates (ota2's route resistor Rctl opened).
-* Prints: gain_db (open-loop differential gain at 10 Hz), gbw_mhz (its unity-gain
-* frequency, loaded), ugf_mhz and pm_deg (differential loop), cm_ugf_mhz and
-* cm_pm_deg (CMFB loop), vocm_v (output common mode), idd_ua (ota2 supply current).
+* Prints: gain_db (open-loop differential gain at 10 Hz, integration phase), gbw_mhz
+* (its unity-gain frequency, loaded), per phase N = 1, 2 ugfN_mhz and pmN_deg
+* (differential loop), cm_ugfN_mhz and cm_pmN_deg (CMFB loop), vocmN_v (output
+* common mode); pm_deg and cm_pm_deg, the worse phase of each; idd_ua (ota2 current).
 .include ../ip/ota2.spice
 .include ../ip/bias.spice
+.include ../ip/qsum.spice
+.include ../ip/cmp.spice
+
+* ---- one side of int2 around the OTA (devices as in int2): x1 side x, summing
+* node s, output o
+.subckt int2_side vdd vss x s o vcm rst rstn p1 p1b p1d p1db p2 p2b p2d p2db
+xcs t b sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xsinn x p1d b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinp x p1db b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbn b p2d vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsbp b p2db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstn t p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstp t p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssn t p2 s vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssp t p2b s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xci s o sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xrsn s rst o vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsp s rstn o vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwt t vss 8f
+cws s vss 8f
+cwo o vss 20f
+.ends int2_side
 
 * ---- supplies and bench sources
 vddo vddo 0 {vdd}
@@ -19,16 +46,29 @@ vdda vdda 0 {vdd}
 * IBIAS: 10 uA into the bias block, 10 Meg in parallel
 iibias vdda ibias 10u
 ribias vdda ibias 10Meg
-* VCM: 0.9 V through 50 ohm, 100 pF at the pin
+* VCM: 50 ohm, 100 pF at the pin
 vvcm vcms 0 0.9
 rvcm vcms vcm 50
 cvcm vcm 0 100p
-* Clocks, T = 390.6 ns, 1 ns edges: p2 high 5..193 ns, p1 high 199..389 ns.
-* The dc values hold the integration phase (p2 high) for .op and .ac.
-vp2  p2  0 dc {vdd} pulse(0 {vdd} 4n 1n 1n 188n 390.6n)
-vp2b p2b 0 dc 0     pulse({vdd} 0 4n 1n 1n 188n 390.6n)
-vp1  p1  0 dc 0     pulse(0 {vdd} 198n 1n 1n 190n 390.6n)
-vp1b p1b 0 dc {vdd} pulse({vdd} 0 198n 1n 1n 190n 390.6n)
+* Clocks, T = 390.6 ns, 1 ns edges: p2 high 5..193 ns (p2d to 195 ns, p2r from
+* 16 ns), p1 high 199..389 ns (p1d to 391 ns). The dc values hold phase 2; the
+* .control part sets them for each phase.
+vp2   p2   0 dc {vdd} pulse(0 {vdd} 4n 1n 1n 188n 390.625n)
+vp2b  p2b  0 dc 0     pulse({vdd} 0 4n 1n 1n 188n 390.625n)
+vp2d  p2d  0 dc {vdd} pulse(0 {vdd} 4n 1n 1n 190n 390.625n)
+vp2db p2db 0 dc 0     pulse({vdd} 0 4n 1n 1n 190n 390.625n)
+vp2r  p2r  0 dc {vdd} pulse(0 {vdd} 15n 1n 1n 177n 390.625n)
+vp2rb p2rb 0 dc 0     pulse({vdd} 0 15n 1n 1n 177n 390.625n)
+vp1   p1   0 dc 0     pulse(0 {vdd} 198n 1n 1n 189n 390.625n)
+vp1b  p1b  0 dc {vdd} pulse({vdd} 0 198n 1n 1n 189n 390.625n)
+vp1d  p1d  0 dc 0     pulse(0 {vdd} 198n 1n 1n 191n 390.625n)
+vp1db p1db 0 dc {vdd} pulse({vdd} 0 198n 1n 1n 191n 390.625n)
+* integrator reset (RST_N) for the first 3 us of the transient
+vrst  rst  0 dc 0     pwl(0 {vdd} 3u {vdd} 3.001u 0)
+vrstn rstn 0 dc {vdd} pwl(0 0 3u 0 3.001u {vdd})
+* comparators in precharge (lat low) and preset
+vlat lat 0 0
+vcrst crst 0 0
 
 * ---- device under test
 xb vdda 0 ibias ib1 ib2 bias
@@ -45,13 +85,33 @@ itn 0 sn dc 0 ac 0 180
 vtc x1.ctl x1.ctlc dc 0 ac 0
 itc 0 x1.ctlc dc 0 ac 0
 
+* ---- int2's network: the x1p side's top plate reaches sn, whose feedback comes
+* from outp; the x1n side's reaches sp, fed back from outn. x1 (ota1's output) is
+* held at VCM.
+xsp vdda 0 vcm sn outp vcm rst rstn p1 p1b p1d p1db p2 p2b p2d p2db int2_side
+xsn vdda 0 vcm sp outn vcm rst rstn p1 p1b p1d p1db p2 p2b p2d p2db int2_side
+
+* ---- x2's loads: the four summing networks with their comparators (input, x1
+* and taps at VCM), the top's wires
+xq0 vdda 0 vcm vcm vcm vcm outp outn vcm vcm vcm p1d p1db p2r p2rb q0p q0n qsum
+xq1 vdda 0 vcm vcm vcm vcm outp outn vcm vcm vcm p1d p1db p2r p2rb q1p q1n qsum
+xq2 vdda 0 vcm vcm vcm vcm outp outn vcm vcm vcm p1d p1db p2r p2rb q2p q2n qsum
+xq3 vdda 0 vcm vcm vcm vcm outp outn vcm vcm vcm p1d p1db p2r p2rb q3p q3n qsum
+xc0 vdda 0 q0p q0n lat crst c0 c0b cmp
+xc1 vdda 0 q1p q1n lat crst c1 c1b cmp
+xc2 vdda 0 q2n q2p lat crst c2b c2 cmp
+xc3 vdda 0 q3n q3p lat crst c3b c3 cmp
+cwx2p outp 0 30f
+cwx2n outn 0 30f
+
 * ---- floating nodes: their DC path for .op and .ac. At DC the caps are open, so the
 * summing nodes and the CMFB sense node keep only the charge that the transient left
 * on Ci and Cc. Each hold copies that: the node follows what its cap ties it to (the
 * opposite output; the output common mode) plus the voltage the cap held at the end
-* of the transient, through a resistor that is 1e12 during the transient (inert) and
-* 1e9 / 10 Meg afterwards, far below the loops' crossovers (the SC refresh itself is
-* 1/(fs Cr) = 3.9 Meg).
+* of the phase in the transient, through a resistor that is 1e12 during the transient
+* (inert) and 1e9 / 10 Meg afterwards, far below the loops' crossovers (the SC
+* refresh itself is 1/(fs Cr) = 9.8 Meg). The summing networks' top plates float in
+* phase 1 and are held at VCM.
 rhp sp hp 1e12
 ehp hp hpq outn 0 1
 vhpq hpq 0 dc 0
@@ -62,169 +122,217 @@ rhc x1.ctlc hc 1e12
 ehc1 hc hc1 outp 0 0.5
 ehc2 hc1 hcq outn 0 0.5
 vhcq hcq 0 dc -0.15
+rh0p q0p vcm 1e12
+rh0n q0n vcm 1e12
+rh1p q1p vcm 1e12
+rh1n q1n vcm 1e12
+rh2p q2p vcm 1e12
+rh2n q2n vcm 1e12
+rh3p q3p vcm 1e12
+rh3n q3n vcm 1e12
 
-* ---- integrator reset for the first 3 us of the transient (as RST_N), open in .op
-vrst rst 0 dc 0 pwl(0 1 3u 1 3.01u 0)
-srp outp sn rst 0 swrst
-srn outn sp rst 0 swrst
-.model swrst sw vt=0.5 vh=0.1 ron=1k roff=1e15
-
-* ---- integration-phase network, per side
-* Ci2: 250 fF from outp to the opposite summing node sn
-XCip0 outp sn sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
-* Ci2: 250 fF from outn to the opposite summing node sp
-XCin0 outn sp sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
-* Cs2: 250 fF from sp to a low-impedance node (integration phase: x1 side)
-XCsp0 sp vcm sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
-* Cs2: 250 fF from sn to a low-impedance node (integration phase: x1 side)
-XCsn0 sn vcm sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
-* quantizer: 8 x 25 fF on outp
-XCqp0 outp vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCqp1 outp vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCqp2 outp vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCqp3 outp vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCqp4 outp vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCqp5 outp vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCqp6 outp vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCqp7 outp vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-* quantizer: 8 x 25 fF on outn
-XCqn0 outn vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCqn1 outn vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCqn2 outn vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCqn3 outn vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCqn4 outn vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCqn5 outn vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCqn6 outn vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-XCqn7 outn vcm sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-* estimated wire loads: summing nodes and outputs
-cwsp sp 0 10f
-cwsn sn 0 10f
-cwop outp 0 40f
-cwon outn 0 40f
+.csparam vsup={vdd}
 
 .control
 save v(outp) v(outn) v(sp) v(sn) v(inp) v(inn) v(x1.ctlc) i(vtp) i(vtn) i(vtc) i(vddo)
 alter r.x1.rctl resistance=1e15
 
-* 1. settle with the clocks running; end inside an integration phase (k = 30)
-tran 1n 11.88u
-let nt = length(time)
-let s_sp = v(sp)[nt-1]
-let s_sn = v(sn)[nt-1]
-let s_c = v(x1.ctlc)[nt-1]
-let tr_ocm = (v(outp)[nt-1] + v(outn)[nt-1])/2
-let d_sp = s_sp - v(outn)[nt-1]
-let d_sn = s_sn - v(outp)[nt-1]
-let d_c = s_c - tr_ocm
-echo "info: end of the transient: output CM $&tr_ocm V, summing nodes $&s_sp $&s_sn V, ctlc $&s_c V"
-alter vhpq dc = $&d_sp
-alter vhnq dc = $&d_sn
-alter vhcq dc = $&d_c
+* 1. settle with the clocks running; end inside an integration phase (k = 30) and
+* read the hold values there and at the end of the phase 1 before
+let per = 390.625n
+let t2 = 30*per + 160n
+let t1 = 29*per + 380n
+let tstop = t2 + 2n
+tran 1n $&tstop
+let d_sp = v(sp) - v(outn)
+let d_sn = v(sn) - v(outp)
+let d_c = v(x1.ctlc) - (v(outp) + v(outn))/2
+let ocm = (v(outp) + v(outn))/2
+meas tran h2sp find d_sp at=$&t2
+meas tran h2sn find d_sn at=$&t2
+meas tran h2c find d_c at=$&t2
+meas tran h1sp find d_sp at=$&t1
+meas tran h1sn find d_sn at=$&t1
+meas tran h1c find d_c at=$&t1
+meas tran ocm2 find ocm at=$&t2
+meas tran ocm1 find ocm at=$&t1
+echo "info: end of the transient: output CM $&ocm1 V (phase 1), $&ocm2 V (phase 2)"
+set h2sp = "$&h2sp"
+set h2sn = "$&h2sn"
+set h2c = "$&h2c"
+set h1sp = "$&h1sp"
+set h1sn = "$&h1sn"
+set h1c = "$&h1c"
 alter rhp resistance = 1e9
 alter rhn resistance = 1e9
 alter rhc resistance = 10e6
+foreach r rh0p rh0n rh1p rh1n rh2p rh2n rh3p rh3n
+  alter $r resistance = 1e9
+end
+set vsup = "$&vsup"
 
-* 2. operating point with the clocks held in the integration phase
-op
-let vocm_v = (v(outp) + v(outn))/2
-let idd_ua = -i(vddo)*1e6
-let vodm_mv = (v(outp) - v(outn))*1000
-echo "vocm_v = $&vocm_v"
-echo "idd_ua = $&idd_ua"
-echo "info: output differential offset at the op $&vodm_mv mV"
-if abs(vocm_v - 0.9) > 0.025
-  echo "ERROR: output common mode $&vocm_v V is more than 25 mV from VCM"
+* 2. each phase held in turn: phase 2 (integration), then phase 1 (hold)
+foreach ph 2 1
+  if $ph = 2
+    set on2 = $vsup
+    set off2 = 0
+    set on1 = 0
+    set off1 = $vsup
+    alter vhpq dc = $h2sp
+    alter vhnq dc = $h2sn
+    alter vhcq dc = $h2c
+  else
+    set on2 = 0
+    set off2 = $vsup
+    set on1 = $vsup
+    set off1 = 0
+    alter vhpq dc = $h1sp
+    alter vhnq dc = $h1sn
+    alter vhcq dc = $h1c
+  end
+  alter vp2 dc = $on2
+  alter vp2d dc = $on2
+  alter vp2r dc = $on2
+  alter vp2b dc = $off2
+  alter vp2db dc = $off2
+  alter vp2rb dc = $off2
+  alter vp1 dc = $on1
+  alter vp1d dc = $on1
+  alter vp1b dc = $off1
+  alter vp1db dc = $off1
+
+  op
+  let vocm = (v(outp) + v(outn))/2
+  let idd = -i(vddo)*1e6
+  let vodm_mv = (v(outp) - v(outn))*1000
+  set vocm$ph = "$&vocm"
+  set idd$ph = "$&idd"
+  echo "info: phase $ph: output differential offset at the op $&vodm_mv mV"
+  if abs(vocm - 0.9) gt 0.025
+    echo "ERROR: phase $ph: output common mode $&vocm V is more than 25 mV from VCM"
+  end
+
+  * differential loop: voltage injection, then current injection
+  alter vtp acmag=1
+  alter vtn acmag=1
+  ac dec 20 1 10g
+  set pv = $curplot
+  let va = (v(sp) - v(sn))/2
+  let ia = (i(vtn) - i(vtp))/2
+  if $ph = 2
+    let adm = (v(outp) - v(outn))/(v(inp) - v(inn))
+    let adm_db = db(adm)
+    let a0 = -1
+    let gbw = -1
+    meas ac a0 find adm_db at=10
+    meas ac gbw when adm_db=0 fall=1
+    set gain2 = "$&a0"
+    set gbw2 = "$&gbw"
+  end
+  alter vtp acmag=0
+  alter vtn acmag=0
+  alter itp acmag=1
+  alter itn acmag=1
+  ac dec 20 1 10g
+  alter itp acmag=0
+  alter itn acmag=0
+  let vb = (v(sp) - v(sn))/2
+  let ib = (i(vtn) - i(vtp))/2
+  let s1 = (1 - ib)/vb
+  let y12 = -{$pv}.ia - s1*{$pv}.va
+  let y11 = s1 - y12
+  let s2 = ib/vb
+  let y22 = {$pv}.ia - s2*{$pv}.va
+  let y21 = s2 - y22
+  let tdm = (y12 + y21)/(y11 + y22)
+  let tdm_db = db(tdm)
+  let tdm_ph = 180/pi*cph(tdm)
+  let ugf = -1
+  let ph_dm = 1000
+  meas ac ugf when tdm_db=0 fall=1
+  meas ac ph_dm find tdm_ph when tdm_db=0 fall=1
+  let pm = 180 + ph_dm
+  set ugf$ph = "$&ugf"
+  set pm$ph = "$&pm"
+
+  * CMFB loop: voltage injection, then current injection
+  alter vtc acmag=1
+  ac dec 20 1 10g
+  set pv = $curplot
+  let va = v(x1.ctlc)
+  let ia = -i(vtc)
+  alter vtc acmag=0
+  alter itc acmag=1
+  ac dec 20 1 10g
+  alter itc acmag=0
+  let vb = v(x1.ctlc)
+  let ib = -i(vtc)
+  let s1 = (1 - ib)/vb
+  let y12 = -{$pv}.ia - s1*{$pv}.va
+  let y11 = s1 - y12
+  let s2 = ib/vb
+  let y22 = {$pv}.ia - s2*{$pv}.va
+  let y21 = s2 - y22
+  let tcm = (y12 + y21)/(y11 + y22)
+  let tcm_db = db(tcm)
+  let tcm_ph = 180/pi*cph(tcm)
+  let cm_ugf = -1
+  let ph_cm = 1000
+  meas ac cm_ugf when tcm_db=0 fall=1
+  meas ac ph_cm find tcm_ph when tcm_db=0 fall=1
+  let cm_pm = 180 + ph_cm
+  set cm_ugf$ph = "$&cm_ugf"
+  set cm_pm$ph = "$&cm_pm"
 end
 
-* 3. differential loop: voltage injection, then current injection
-alter vtp acmag=1
-alter vtn acmag=1
-ac dec 20 1 10g
-let va = (v(sp) - v(sn))/2
-let ia = (i(vtn) - i(vtp))/2
-let adm = (v(outp) - v(outn))/(v(inp) - v(inn))
-let adm_db = db(adm)
-let gain_db = -1
-let gbw = -1
-meas ac gain_db find adm_db at=10
-meas ac gbw when adm_db=0 fall=1
-alter vtp acmag=0
-alter vtn acmag=0
-alter itp acmag=1
-alter itn acmag=1
-ac dec 20 1 10g
-alter itp acmag=0
-alter itn acmag=0
-let vb = (v(sp) - v(sn))/2
-let ib = (i(vtn) - i(vtp))/2
-let s1 = (1 - ib)/vb
-let y12 = -ac1.ia - s1*ac1.va
-let y11 = s1 - y12
-let s2 = ib/vb
-let y22 = ac1.ia - s2*ac1.va
-let y21 = s2 - y22
-let tdm = (y12 + y21)/(y11 + y22)
-let tdm_db = db(tdm)
-let tdm_ph = 180/pi*cph(tdm)
-let ugf = -1
-let ph_dm = 1000
-meas ac ugf when tdm_db=0 fall=1
-meas ac ph_dm find tdm_ph when tdm_db=0 fall=1
-
-* 4. CMFB loop: voltage injection, then current injection
-alter vtc acmag=1
-ac dec 20 1 10g
-let va = v(x1.ctlc)
-let ia = -i(vtc)
-alter vtc acmag=0
-alter itc acmag=1
-ac dec 20 1 10g
-let vb = v(x1.ctlc)
-let ib = -i(vtc)
-let s1 = (1 - ib)/vb
-let y12 = -ac3.ia - s1*ac3.va
-let y11 = s1 - y12
-let s2 = ib/vb
-let y22 = ac3.ia - s2*ac3.va
-let y21 = s2 - y22
-let tcm = (y12 + y21)/(y11 + y22)
-let tcm_db = db(tcm)
-let tcm_ph = 180/pi*cph(tcm)
-let cm_ugf = -1
-let ph_cm = 1000
-meas ac cm_ugf when tcm_db=0 fall=1
-meas ac ph_cm find tcm_ph when tcm_db=0 fall=1
-
-* 5. figures; a measure that did not run leaves its sentinel and prints ERROR
-let gain_db = ac1.gain_db
-let gbw_mhz = ac1.gbw/1e6
-let ugf_mhz = ac2.ugf/1e6
-let pm_deg = 180 + ac2.ph_dm
-let cm_ugf_mhz = cm_ugf/1e6
-let cm_pm_deg = 180 + ph_cm
-if gain_db < 0
+* 3. figures; a measure that did not run leaves its sentinel and prints ERROR
+let gain_db = $gain2
+let gbw_mhz = $gbw2/1e6
+let ugf1_mhz = $ugf1/1e6
+let ugf2_mhz = $ugf2/1e6
+let pm1_deg = $pm1
+let pm2_deg = $pm2
+let cm_ugf1_mhz = $cm_ugf1/1e6
+let cm_ugf2_mhz = $cm_ugf2/1e6
+let cm_pm1_deg = $cm_pm1
+let cm_pm2_deg = $cm_pm2
+let pm_deg = min(pm1_deg, pm2_deg)
+let cm_pm_deg = min(cm_pm1_deg, cm_pm2_deg)
+let vocm1_v = $vocm1
+let vocm2_v = $vocm2
+let idd_ua = $idd2
+if gain_db lt 0
   echo "ERROR: open-loop gain not measured"
 end
-if gbw_mhz < 0
+if gbw_mhz lt 0
   echo "ERROR: open-loop unity-gain frequency not found"
 end
-if ugf_mhz < 0
+if min(ugf1_mhz, ugf2_mhz) lt 0
   echo "ERROR: differential loop crossover not found"
 end
-if pm_deg > 900
+if max(pm1_deg, pm2_deg) gt 900
   echo "ERROR: differential loop phase not measured"
 end
-if cm_ugf_mhz < 0
+if min(cm_ugf1_mhz, cm_ugf2_mhz) lt 0
   echo "ERROR: CMFB loop crossover not found"
 end
-if cm_pm_deg > 900
+if max(cm_pm1_deg, cm_pm2_deg) gt 900
   echo "ERROR: CMFB loop phase not measured"
 end
+echo "vocm1_v = $&vocm1_v"
+echo "vocm2_v = $&vocm2_v"
+echo "idd_ua = $&idd_ua"
 echo "gain_db = $&gain_db"
 echo "gbw_mhz = $&gbw_mhz"
-echo "ugf_mhz = $&ugf_mhz"
+echo "ugf1_mhz = $&ugf1_mhz"
+echo "pm1_deg = $&pm1_deg"
+echo "ugf2_mhz = $&ugf2_mhz"
+echo "pm2_deg = $&pm2_deg"
+echo "cm_ugf1_mhz = $&cm_ugf1_mhz"
+echo "cm_pm1_deg = $&cm_pm1_deg"
+echo "cm_ugf2_mhz = $&cm_ugf2_mhz"
+echo "cm_pm2_deg = $&cm_pm2_deg"
 echo "pm_deg = $&pm_deg"
-echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
 .endc
 .end

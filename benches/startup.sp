@@ -2,12 +2,20 @@
 *
 * The source behind the VDD pin's 0.5 ohm ramps from 0 to the corner's vdd in
 * 10 us; CLK (amplitude following the supply) runs from the start; RST_N
-* follows the supply and is released 1 us after the ramp; the input is 0.
-* t_us = time from the end of the ramp until both integrators' output common
-* modes stay within 25 mV of VCM; a run that never settles prints its length.
+* follows the supply and is released 1 us after the ramp; the input is +50 %
+* of full scale (u = 0.45 V, ideal mean code 3), so a dead loop or pointer
+* shows in the code.
+* Once a cycle after the ramp, a sample is bad when either integrator's output
+* common mode is more than 25 mV from VCM (end of phase 1), or, after reset,
+* when a DOUT or sel line sits between 10 % and 90 % of VDD (mid phase 2).
+* t_us = time from the end of the ramp until one period after the last bad
+* sample. A run whose last sample is bad, or whose mean code after reset is off
+* its ideal by more than 2 % of span, never settled and prints its length
+* after the ramp.
 .param per=390.625n
 .param tramp=10u
-.param tend=40u
+.param tend=31u
+.param dcin=0.5
 
 .include ../ip/ullshaper.spice
 
@@ -32,9 +40,9 @@ crn vrefn 0 100p
 vcms vcmx 0 0.9
 rcm vcmx vcm 50
 ccm vcm 0 100p
-vip ips 0 0.9
+vip ips 0 {0.9+dcin*0.45}
 rip ips inp 100
-vin ins 0 0.9
+vin ins 0 {0.9-dcin*0.45}
 rin ins inn 100
 iib 0 ibias 10u
 rib ibias 0 10meg
@@ -43,47 +51,94 @@ cd1 dout1 0 20f
 cd0 dout0 0 20f
 
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(vcm)
++ v(dout2) v(dout1) v(dout0) v(xdut.s0) v(xdut.s1) v(xdut.s2) v(xdut.s3)
 .csparam tramp={tramp}
 .csparam tend={tend}
 .csparam per={per}
+.csparam dcin={dcin}
+.csparam vsup={vdd}
 .option klu
-.tran 10n {tend}
+* reltol 2e-3 and a 40 ns step: the common modes match a reltol 3e-4 run within
+* 0.3 mV, where the sign-off's reltol with 10 ns steps drifts 4 mV (tt)
+.option reltol=2e-3
+.tran 10n {tend} 0 40n
 
 .control
 run
-* common modes sampled once a cycle at the end of phase 1 (CLK high, held
-* outputs), 5 ns before CLK falls: the settled value, not the switching edges
 let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2 - v(vcm)
 let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2 - v(vcm)
-let k = 0
-let tlast = tramp
+* the logic leaves reset on the second lclk after RST_N rises; codes are
+* averaged from the fourth cycle after it
+let trel = tramp + 1u
+let tcode = trel + 4 * per
+let lo = 0.1 * vsup
+let hi = 0.9 * vsup
+let tlast = tramp - per
 let nsamp = 0
-let worst_end = 0
-let ts = 10n + per / 2 - 5n
-while ts lt tend
-  meas tran e1 find cm1 at=$&ts
-  meas tran e2 find cm2 at=$&ts
-  let e = max(abs(e1), abs(e2))
+let nx = 0
+let ncode = 0
+let nsum = 0
+let bad_end = 0
+let k = 0
+let t0 = 10n
+while t0 + k * per + per lt tend
+  let ts = t0 + k * per
   if ts gt tramp
-    let nsamp = nsamp + 1
-    if e gt 25m
-      let tlast = ts
+    let bad = 0
+    let td = ts + 300n
+    * common modes at the end of phase 1 (held outputs), 5 ns before CLK falls
+    let tc = ts + per / 2 - 5n
+    meas tran e1 find cm1 at=$&tc
+    meas tran e2 find cm2 at=$&tc
+    if max(abs(e1), abs(e2)) gt 25m
+      let bad = 1
     end
-    let worst_end = e
+    * DOUT and sel mid phase 2, 300 ns after CLK rises
+    if td gt trel
+      meas tran sd2 find v(dout2) at=$&td
+      meas tran sd1 find v(dout1) at=$&td
+      meas tran sd0 find v(dout0) at=$&td
+      meas tran ss0 find v(xdut.s0) at=$&td
+      meas tran ss1 find v(xdut.s1) at=$&td
+      meas tran ss2 find v(xdut.s2) at=$&td
+      meas tran ss3 find v(xdut.s3) at=$&td
+      let lv = vector(7)
+      let lv[0] = sd2
+      let lv[1] = sd1
+      let lv[2] = sd0
+      let lv[3] = ss0
+      let lv[4] = ss1
+      let lv[5] = ss2
+      let lv[6] = ss3
+      if vecmax((lv gt lo) and (lv lt hi)) gt 0
+        let bad = 1
+        let nx = nx + 1
+      end
+      if td gt tcode
+        let ncode = ncode + 1
+        let nsum = nsum + 4 * (sd2 gt vsup / 2) + 2 * (sd1 gt vsup / 2) + (sd0 gt vsup / 2)
+      end
+    end
+    let nsamp = nsamp + 1
+    if bad gt 0
+      let tlast = td
+    end
+    let bad_end = bad
   end
   let k = k + 1
-  let ts = 10n + k * per + per / 2 - 5n
 end
-if nsamp lt 10
-  echo "ERROR: startup: too few samples after the ramp"
+if ncode lt 20
+  echo "ERROR: startup: $&ncode code samples after reset, too few"
 end
-* never settled (still outside at the last sample): the run's length
-if worst_end gt 25m
+let mean_code = nsum / max(ncode, 1)
+let ideal_code = 2 + 2 * dcin
+let err_pct = abs(mean_code - ideal_code) / 4 * 100
+let cmerr_end_mv = 1000 * max(abs(e1), abs(e2))
+if (bad_end gt 0) or (err_pct gt 2)
   let t_us = (tend - tramp) * 1e6
 else
-  let t_us = (tlast - tramp) * 1e6
+  let t_us = max(tlast + per - tramp, 0) * 1e6
 end
-let cmerr_end_mv = worst_end * 1000
-print t_us cmerr_end_mv nsamp
+print t_us mean_code err_pct nx cmerr_end_mv nsamp ncode
 .endc
 .end

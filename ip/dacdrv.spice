@@ -9,8 +9,8 @@
 * and leg b only while a_ib is high, and a_ib / b_ib are the last nodes of
 * their legs to settle when a leg turns off (x falls, then xb rises), so a
 * leg turns on one NAND3 + inverter after the other is fully off.
-* Each output drives two transmission-gate gates (10..20 fF each); p2c and
-* p2cb drive int1's two Cs1 switches, four units wide.
+* Each output drives one reference switch of int1 on each side it serves (a DAC
+* unit's VREFP PMOS or VREFN NMOS); p2c and p2cb drive int1's two Cs1 switches.
 
 * ---------------------------------------------------------------- leaf gates
 * Every MOS: nf=1, ad = as = 0.29*w, pd = ps = 2*(w+0.29).
@@ -55,12 +55,12 @@ XU0 vdd vss s0 p2r a0 a0b b0 b0b dacdrv_unit
 XU1 vdd vss s1 p2r a1 a1b b1 b1b dacdrv_unit
 XU2 vdd vss s2 p2r a2 a2b b2 b2b dacdrv_unit
 XU3 vdd vss s3 p2r a3 a3b b3 b3b dacdrv_unit
-* Cs1 leg: p2c = p2r through leg a's NAND3 and inverters, four times as wide
-* for the Cs1 switches (four units' gates), so that int1's input charge and
-* its DAC charge start together
+* Cs1 leg: p2c = p2r through leg a's NAND3 and inverters, so that int1's input
+* charge and its DAC charge start together. p2cb drives the two W 30 PMOS of the
+* Cs1 switches (about 0.25 pF): its inverter is ten times leg a's
 XNC p2r vdd vdd nc vdd vss dacdrv_nand3 wn=5.04 wp=3.36
 XIC nc p2c vdd vss dacdrv_inv wn=3.36 wp=8
-XICB p2c p2cb vdd vss dacdrv_inv wn=3.36 wp=8
+XICB p2c p2cb vdd vss dacdrv_inv wn=8 wp=20
 CWC p2c vss 12f
 CWCB p2cb vss 12f
 * estimated wire load: p2r runs along the four units

@@ -46,27 +46,30 @@ xcsp1 tp bp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xcsp2 tp bp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xcsp3 tp bp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 * input switch (p1d): lvt TG, W 6/6 (Ron x Cs1 about 5 ns at ss_cold)
-xsinpn inp p1d bp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsinpp inp p1db bp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Cs1 bottom plate to VCM on p2c, with the DAC: four DAC switches' width (12/12) for
-* four units, so Cs1 and each DAC unit charge with one time constant (Ron x Cu)
-xsbpn bp p2c vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xsbpp bp p2cb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xsinpn inp p1d bp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.84 as=1.74 pd=6.56 ps=13.16
+xsinpp inp p1db bp vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.84 as=1.74 pd=6.56 ps=13.16
+* Cs1 bottom plate to VCM on p2c, with the DAC. Sized so that Cs1 (4 Cu) charges with
+* the time constant of one DAC unit to VREFP (0.8 ns at tt): at VCM the PMOS carries
+* the charge at every corner (W 30, 4 x the DAC's 3 um at four times the charge, with
+* its lower drive at 0.9 V); the minimum NMOS adds little, since at tt and ff an NMOS
+* at VCM conducts four times a PMOS and would make Cs1's charge lead the DAC's
+xsbpn bp p2c vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsbpp bp p2cb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 * top plate to VCM in phase 1 (p1): 3 pF of Cs1 and DAC, W 10/10
-xstpn tp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xstpp tp p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstpn tp p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.4 as=2.9 pd=10.56 ps=21.16
+xstpp tp p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.4 as=2.9 pd=10.56 ps=21.16
 * top plate to the summing node in phase 2 (p2): W 20/20
-xsspn tp p2 sn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xsspp tp p2b sn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xsspn tp p2 sn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.8 as=4.25 pd=21.12 ps=31.7
+xsspp tp p2b sn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.8 as=4.25 pd=21.12 ps=31.7
 * DAC units, positive side: bottom plates dp0..dp3
 xcdp0 tp dp0 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xcdp1 tp dp1 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xcdp2 tp dp2 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xcdp3 tp dp3 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
-xdacp0 vdd vss dp0 vcm vrefp vrefn p1d p1db a0 a0b b0 b0b dacsw
-xdacp1 vdd vss dp1 vcm vrefp vrefn p1d p1db a1 a1b b1 b1b dacsw
-xdacp2 vdd vss dp2 vcm vrefp vrefn p1d p1db a2 a2b b2 b2b dacsw
-xdacp3 vdd vss dp3 vcm vrefp vrefn p1d p1db a3 a3b b3 b3b dacsw
+xdacp0 vdd vss dp0 vcm vrefp vrefn p1d p1db a0b b0 dacsw
+xdacp1 vdd vss dp1 vcm vrefp vrefn p1d p1db a1b b1 dacsw
+xdacp2 vdd vss dp2 vcm vrefp vrefn p1d p1db a2b b2 dacsw
+xdacp3 vdd vss dp3 vcm vrefp vrefn p1d p1db a3b b3 dacsw
 * Ci1: 8 units from outp to sn, with the reset switch
 xcip0 sn outp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xcip1 sn outp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
@@ -84,23 +87,23 @@ xcsn0 tn bn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xcsn1 tn bn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xcsn2 tn bn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xcsn3 tn bn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
-xsinnn inn p1d bn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsinnp inn p1db bn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsbnn bn p2c vcm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xsbnp bn p2cb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xstnn tn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xstnp tn p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xssnn tn p2 sp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xssnp tn p2b sp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xsinnn inn p1d bn vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.84 as=1.74 pd=6.56 ps=13.16
+xsinnp inn p1db bn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=0.84 as=1.74 pd=6.56 ps=13.16
+xsbnn bn p2c vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsbnp bn p2cb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xstnn tn p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.4 as=2.9 pd=10.56 ps=21.16
+xstnp tn p1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2 ad=1.4 as=2.9 pd=10.56 ps=21.16
+xssnn tn p2 sp vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.8 as=4.25 pd=21.12 ps=31.7
+xssnp tn p2b sp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.8 as=4.25 pd=21.12 ps=31.7
 * DAC units, negative side: a_i takes them to VREFN, b_i to VREFP (mirrored)
 xcdn0 tn dn0 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xcdn1 tn dn1 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xcdn2 tn dn2 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xcdn3 tn dn3 sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
-xdacn0 vdd vss dn0 vcm vrefn vrefp p1d p1db a0 a0b b0 b0b dacsw
-xdacn1 vdd vss dn1 vcm vrefn vrefp p1d p1db a1 a1b b1 b1b dacsw
-xdacn2 vdd vss dn2 vcm vrefn vrefp p1d p1db a2 a2b b2 b2b dacsw
-xdacn3 vdd vss dn3 vcm vrefn vrefp p1d p1db a3 a3b b3 b3b dacsw
+xdacn0 vdd vss dn0 vcm vrefp vrefn p1d p1db b0b a0 dacsw
+xdacn1 vdd vss dn1 vcm vrefp vrefn p1d p1db b1b a1 dacsw
+xdacn2 vdd vss dn2 vcm vrefp vrefn p1d p1db b2b a2 dacsw
+xdacn3 vdd vss dn3 vcm vrefp vrefn p1d p1db b3b a3 dacsw
 xcin0 sp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xcin1 sp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xcin2 sp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
@@ -112,27 +115,18 @@ xcin7 sp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 xrstnn sp rst outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrstnp sp rstn outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire loads (array routing before layout)
-cwtp tp vss 40f
-cwtn tn vss 40f
-cwsp sp vss 20f
-cwsn sn vss 20f
-cwbp bp vss 15f
-cwbn bn vss 15f
-cwop outp vss 30f
-cwon outn vss 30f
 .ends int1
 
-* One DAC unit's bottom-plate switches: VCM in phase 1 (p1d), then in phase 2
-* the "a" reference (ra) when a is high or the "b" reference (rb) when b is
-* high. TGs of lvt devices, W 3/3: Ron about 4 kohm at ss_cold, Ron x Cu
-* about 1.5 ns (budget 2 ns).
-.subckt dacsw vdd vss d vcm ra rb p1d p1db a ab b bb
+* One DAC unit's bottom-plate switches: VCM in phase 1 (p1d, lvt TG W 3/3), then in
+* phase 2 VREFP through a PMOS (gate pb low) or VREFN through an NMOS (gate nr high).
+* One device a reference: at 1.35 V only the PMOS conducts and at 0.45 V only the
+* NMOS. The PMOS (W 3, 0.8 ns with Cu at tt) sets the unit's time constant; the
+* NMOS conducts six times as much per um at 0.45 V, so W 0.6 gives it the same
+* time constant (a W 3 TG there led by 0.65 ns, and the summing node saw the early
+* charge as a spike of 0.07 to 0.21 V on x1).
+.subckt dacsw vdd vss d vcm vrefp vrefn p1d p1db pb nr
 xvn d p1d vcm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xvp d p1db vcm vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xan d a ra vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xap d ab ra vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbn d b rb vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbp d bb rb vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-cw d vss 8f
+xpp d pb vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnn d nr vrefn vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 .ends dacsw

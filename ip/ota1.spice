@@ -48,9 +48,10 @@ XMN8  vbpc vbs  vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=
 * ---- main path
 * tail 60 uA: 6 units
 XMN0  tail vbn  vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
-* input pair: lvt, 30 uA each in weak inversion (gm/Id about 23); W*L = 225 um^2 for 1/f
-XMN1a fa   inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.75 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
-XMN1b fb   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.75 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
+* input pair: lvt, 30 uA each in weak inversion (gm/Id about 23); W*L = 225 um^2 for 1/f;
+* 32 fingers of 9.375 um each, drawn ABBA (common centroid) between dummies
+XMN1a fa   inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.75 nf=32 ad=42 as=43.31 pd=308.96 ps=318.62
+XMN1b fb   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.75 nf=32 ad=42 as=43.31 pd=308.96 ps=318.62
 * PMOS top sources 60 uA: 6 units; Vov about 0.22 V keeps their gm below the pair's
 XMP1a fa   ib   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
 XMP1b fb   ib   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
@@ -62,9 +63,9 @@ XMN2a outn vbnc sa  vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 
 XMN2b outp vbnc sb  vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * output sinks 30 uA, gate is the CMFB control node. Their 1/f noise reaches the
 * output unattenuated: at W*L = 9 um^2 they made 98 % of the in-band noise, so
-* W*L = 36 um^2 (W/L = 9, as before, for the same Vov and headroom)
-XMN3a sa   ctl  vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
-XMN3b sb   ctl  vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
+* W*L = 36 um^2 (W/L = 9, as before, for the same Vov and headroom); 4 fingers each, ABBA
+XMN3a sa   ctl  vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=4 ad=2.52 as=3.15 pd=19.12 ps=23.9
+XMN3b sb   ctl  vss vss sky130_fd_pr__nfet_01v8 w=18 l=2 nf=4 ad=2.52 as=3.15 pd=19.12 ps=23.9
 
 * ---- switched-capacitor CMFB
 * sense caps Cc = 150 fF (8.66 um square) from each output to ctl
@@ -98,14 +99,4 @@ XSb4p vbref p2b rb2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436
 * (altermod) and injects across it to break the CMFB loop.
 Rctl ctlc ctl sky130_fd_pr__res_generic_m1 w=0.5 l=4
 
-* ---- estimated wire loads
-Cw_inp inp vss 5f
-Cw_inn inn vss 5f
-Cw_outp outp vss 10f
-Cw_outn outn vss 10f
-Cw_fa fa vss 5f
-Cw_fb fb vss 5f
-Cw_ctl ctl vss 3f
-Cw_ctlc ctlc vss 3f
-Cw_tail tail vss 3f
 .ends ota1

@@ -141,3 +141,20 @@ the fix. Newest last.
   shows its complement for 1 ns from 1 ns after any input change, DOUT from
   1 ns after each rising lclk, then the true value again; the re-sent event
   comes before phi2dac, which uses sel. The RTL itself is unchanged.
+
+## int1: matched switch widths, unmatched time constants
+- Failed: with the Cs1 bottom-plate switch four DAC switches wide (W 12/12
+  transmission gate, driven by a dacdrv leg like the DAC's), x1 still peaked
+  0.075 V beyond its sampled value in most cycles and 0.21 V in a code-2 cycle
+  (`dc`, tt, +70 %, 0.377 V continuous against 0.166 V sampled).
+- Cause: a switch's resistance depends on the level it passes. At tt a W 3
+  transmission gate conducts 348 ohm at VREFN, 942 ohm at VCM and 2.07 kohm
+  at VREFP, so the Cs1 and VREFN charges led the VREFP charge by about 1 ns
+  and the summing node saw the input charge first (80 mV). The ratios move
+  over the corners (at ss_hot 610, 3955 and 2522 ohm).
+- Fix: one device a reference in each DAC unit (PMOS W 3 to VREFP, NMOS
+  W 0.6 to VREFN) and a PMOS-led Cs1 switch (PMOS W 30, NMOS W 0.42), sized
+  from the kit's conductance per um at 0.45, 0.9 and 1.35 V at tt, ss_hot,
+  ss_cold and ff_hot; Cs1 and the DAC units now reach 90 % together (bench
+  `spike`, tt). What remains is the feedthrough of the net charge through
+  Ci1 onto the lightly loaded output (see the review table, R14).
