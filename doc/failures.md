@@ -158,3 +158,64 @@ the fix. Newest last.
   ss_cold and ff_hot; Cs1 and the DAC units now reach 90 % together (bench
   `spike`, tt). What remains is the feedthrough of the net charge through
   Ci1 onto the lightly loaded output (see the review table, R14).
+
+## settle: the timed step was the second one
+- Failed: the bench released RST_N 10 ns before p2r of cycle 2, so int1
+  integrated 0.5 V in cycle 2 and the timed step ran from 0.5 to 1.0 V
+  (x1start 0.497 V; step 0.461 V at ss_hot).
+- Cause: the reset edge fell in phase 2 of the cycle before the timed one.
+- Fix: RST_N is released in phase 1 of cycle 3; the bench now fails unless x1
+  starts within 5 mV of 0 and steps by 0.49 to 0.51 V (x1start 0.00002 mV).
+
+## ota1_ac: no crossover in the hold-phase network
+- Failed: `meas gbw` found nothing in the phase-1 network at ss_cold, which
+  voided the run.
+- Cause: with Ci1 across the OTA the open-loop gain of that network never
+  falls through 0 dB in the sweep.
+- Fix: gain and gbw are taken in the integration-phase network only; each
+  phase gives its own loop margins.
+
+## noise: a device probe lost with the drawn int1
+- Failed: the probe `@c.xi.xcsp0.c1` had no match once int1 was extracted,
+  and a bench capacitor on a floating node made the operating point singular
+  (charge gain read 1.03).
+- Cause: extraction renames devices; a lone capacitor node has no DC path.
+- Fix: Cs1 is read from a kit unit capacitor from VCM to ground beside the
+  circuit.
+
+## startup: the common mode drifted at the sign-off tolerance
+- Failed: at reltol 1e-3 with 10 ns steps x2's common mode drifted 4 mV from
+  a reltol 3e-4 run (tt).
+- Cause: the default maximum step of 10 ns and the truncation error control
+  let charge creep on the floating summing nodes.
+- Fix: reltol 2e-3 with a 40 ns maximum step, which lands within 0.3 mV of the
+  reference and takes a third of its CPU time.
+
+## int1 layout: N-tap too far from the PMOS
+- Failed: Magic rule LU.3 in 53 places.
+- Cause: the 20 um-tall PMOS diffusion lay more than 15 um from the only
+  N-tap row.
+- Fix: a second N-tap row at the bottom of the well.
+
+## int1 layout: p1 shorted to ctlc in ota1
+- Failed: LVS of ota1 merged p1 and ctlc.
+- Cause: the met2 stub from a CMFB cap's bottom plate ran down onto the p1
+  gate bar of the CMFB switches.
+- Fix: the stubs stop above the NMOS row and the cap keep-out is split (1.4 um
+  from capm, 0.4 um from the met3 plate).
+
+## int1 layout: met2 and met4 spacing
+- Failed: m2.2 (19 in KLayout, 106 in Magic) and met4 spacing to wide metal
+  (m4.5ab, met4.5a/b, met4.2).
+- Cause: single-gate met2 bars were stretched to reach router grid points,
+  and router wires came 0.3 um from the top-plate straps, which are over 3 um
+  wide and need 0.4 um.
+- Fix: gate groups after a diffusion break are aligned to the router grid;
+  0.5 um keep-out around the straps, unit plates and CMFB caps.
+
+## int1 layout: top-level met4 across ota1's CMFB caps
+- Failed: LVS of int1 found vss shorted to inn and outp, outn to p1 and p2.
+- Cause: the top-level router did not inherit ota1's met4 keep-outs over its
+  CMFB caps.
+- Fix: the top level takes ota1's whole occupancy map; nets that fail to
+  route are routed first on the next try (up to six).
