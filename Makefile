@@ -4,13 +4,15 @@
 #   make signoff  the whole sign-off run (minutes; only SIGNOFF PASS is signed off)
 #   make review   the design-review runs kept as benches (quantizer, clocks, corners)
 #   make layout   int1 drawn by its klayout.db script: build/layout/int1.gds
+#   make mismatch quant on 20 fixed-seed mismatch draws at tt: comparator offsets
+#   make crossings each block's shortest bench at the corners outside CI
 SHELL   := /bin/bash
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/ullshaper.toml
 BUILD   := build
 
-.PHONY: all rtl layout sim test signoff review clean
+.PHONY: all rtl layout sim test signoff review mismatch crossings clean
 
 all: rtl
 
@@ -41,6 +43,13 @@ signoff: rtl
 review: rtl
 	for c in tt ss_hot; do signoff sim $(CONFIG) quant --corner $$c; done
 	for c in tt ss_cold ss_hot ff_hot; do signoff sim $(CONFIG) clkgen --corner $$c; done
+
+mismatch: rtl
+	signoff sim $(CONFIG) quant --corner tt --samples 20 --out $(BUILD)/mismatch -j 2
+	$(PYTHON) benches/offsets.py $(BUILD)/mismatch 20
+
+crossings: rtl layout
+	signoff sim benches/crossings.toml ota1_ac ota2_ac settle quant clkgen cosim --out $(BUILD)/crossings -j 2
 
 clean:
 	rm -rf $(BUILD)

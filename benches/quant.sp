@@ -1,51 +1,135 @@
-quant: ullshaper quantizer (ladder, 4 x qsum, 4 x cmp) trip points and decisions
+quant: ullshaper quantizer (ladder, 4 x qsum, 4 x cmp) trip points and wrong decisions
 
-* Review findings R1 and R2. The quantizer is wired as the top wires it:
-* comparators 0 and 1 (thresholds -0.675, -0.225 V) as is, comparators 2
-* and 3 (+0.225, +0.675 V) with inp/inn and q/qb swapped, so c[k] = 1 when
-* y > th[k] and the preset gives c = 0011 (code 2).
-* The phases come from the clock generator, fed as the top feeds it, and
-* carry the top's other gate loads (estimated), so decision time, kickback
-* and the phi2r/phi2dac edge are those of the modulator.
-* Here y = u (x1 = x2 = VCM). Decision m is at t = t0 + m T (clk falls);
-* y for it is set in the middle of the phase 2 before. Three runs:
-*   run 1, coarse R1 (89 decisions): m = 0..83 a staircase through each
-*     threshold, th[s] + (k - 10) 4 mV, s = m div 21, k = m mod 21 (-+40 mV);
-*     m = 84..88 the five quantizer levels -0.9 .. 0.9 V (codes 0..4)
-*   run 2, fine R1 (41 decisions): the same with 1 mV steps, -+4 mV around
-*     each coarse trip point, then the five levels again
-*   run 3, R2 (32 decisions), around the fine trip points tr[s]:
-*     m = 0..15    tr[s] -1, +1, -1, +1 mV, s = m div 4 (all but the first
-*                  of each four toggle the outputs)
-*     m = 16..31   the same at -+8 mV (about 1 mV at the comparator input)
+* The quantizer as the top wires it: comparators 0 and 1 (thresholds -0.675,
+* -0.225 V) as is, 2 and 3 (+0.225, +0.675 V) with inp/inn and q/qb swapped,
+* so c[k] = 1 when y > th[k] and the preset gives c = 0011 (code 2). The
+* phases come from clkgen with the top's other gate loads.
+* Comparator k gets its own y_k, so the four are tested at once. Decision n is at t0 + n T (clk falls); y_k for it moves
+* in 2 ns at t0 + (n - 1) T + 100 ns, in phase 2. Decisions:
+*   n = 0..9    successive approximation of the trip point: y_k starts at
+*               th[k] and moves by -+128 mV / 2^n after each decision
+*   n = 10..21  th[k] + (-50 +50 -50 +50 -10 +10 -10 +10 +50 -10 -50 +10) mV
+*   n = 22..25  trip point + (-4 +4 -4 +4) mV: memory of the last decision
+* Each c[k] is read 180 ns after its decision, as the logic reads it on
+* phase 1.
 
 .include ../ip/ladder.spice
 .include ../ip/qsum.spice
 .include ../ip/cmp.spice
 .include ../ip/clkgen.spice
 
-.param T = 390.6n
-* decision 0 at t0 = 16 T/10, after one reset cycle under the preset
-.param t0 = 624.96n
-.param ts = {t0 - T + 100n}
-* the staircase (mode 0: nst steps of stp a threshold, centred on step kc)
-* or the R2 pattern (mode 1), around rth0..rth3
-.param mode = 0 nst = 21 stp = 4m kc = 10
-.param rth0 = -0.675 rth1 = -0.225 rth2 = 0.225 rth3 = 0.675
+.param T = 390.625n
+.param t0 = {1.6*T}
+.param nsar = 10
+.param dsar = 0.128
 
-* ---- stimulus: y for decision n (V differential)
-.func lt(n, b) = {min(max(b - n, 0), 1)}
-.func thr(s) = {rth0*lt(s, 1) + rth1*(lt(s, 2) - lt(s, 1)) + rth2*(lt(s, 3) - lt(s, 2)) + rth3*(1 - lt(s, 3))}
-.func yalt(j, a) = {thr(floor(j/4)) + a*(2*(j - 2*floor(j/2)) - 1)}
-.func ystair(n) = {lt(n, 4*nst)*(thr(floor(n/nst)) + (n - nst*floor(n/nst) - kc)*stp)
-+  + (1 - lt(n, 4*nst))*(-0.9 + 0.45*min(n - 4*nst, 4))}
-.func yr2(n) = {lt(n, 16)*yalt(n, 1m) + (1 - lt(n, 16))*yalt(n - 16, 8m)}
-.func ycyc(n) = {(1 - mode)*ystair(max(n, 0)) + mode*yr2(max(n, 0))}
+* ---- stimulus
+* pattern of decision m (mV) and whether it sits on the trip point
+.func alt(m) = {2*(m - 2*floor(m/2)) - 1}
+.func pat(m) = {m < 10 ? 0 : m < 14 ? 50*alt(m) : m < 18 ? 10*alt(m)
++  : m < 19 ? 50 : m < 20 ? -10 : m < 21 ? -50 : m < 22 ? 10 : 4*alt(m)}
+.func ontrip(m) = {(m < 10) || (m > 21) ? 1 : 0}
+.func ncur(x) = {floor((x - t0 - 100n)/T) + 1}
+.func ramp(x) = {min((x - t0 - 100n - T*floor((x - t0 - 100n)/T))/2n, 1)}
 
-* the step moves in 2 ns in the middle of phase 2, so the source is continuous
-By ys 0 V = {ycyc(floor((time - ts)/T) - 1)
-+  + (ycyc(floor((time - ts)/T)) - ycyc(floor((time - ts)/T) - 1))
-+  * min((time - ts - T*floor((time - ts)/T))/2n, 1)}
+* successive approximation: sk integrates a 2 ns window pulse w once a
+* cycle, signed by the decision, D/2^n volts a window while n < nsar
+Vw w 0 PULSE(0 1 {t0 + 100n} 0.5n 0.5n 1.5n {T})
+Rw w 0 1k
+.func sarstep(x) = {ncur(x) < nsar + 0.5 ? dsar*pow(2, 1 - ncur(x))/2n : 0}
+Bs0 0 s0 I = {v(w)*sarstep(time)*(1 - 2*v(c0)/v(vdd))}
+Bs1 0 s1 I = {v(w)*sarstep(time)*(1 - 2*v(c1)/v(vdd))}
+Bs2 0 s2 I = {v(w)*sarstep(time)*(1 - 2*v(c2)/v(vdd))}
+Bs3 0 s3 I = {v(w)*sarstep(time)*(1 - 2*v(c3)/v(vdd))}
+Cs0 s0 0 1
+Cs1 s1 0 1
+Cs2 s2 0 1
+Cs3 s3 0 1
+Rs0 s0 0 1e15
+Rs1 s1 0 1e15
+Rs2 s2 0 1e15
+Rs3 s3 0 1e15
+
+* y_k = th[k] + (trip offset where the pattern sits on it) + pattern
+.func ycyc(m, s) = {ontrip(max(m, 0))*s + 1m*pat(max(m, 0))}
+.func yk(th, s) = {th + ycyc(ncur(time) - 1, s)
++  + (ycyc(ncur(time), s) - ycyc(ncur(time) - 1, s))*ramp(time)}
+By0 y0 0 V = {yk(-0.675, v(s0))}
+By1 y1 0 V = {yk(-0.225, v(s1))}
+By2 y2 0 V = {yk(0.225, v(s2))}
+By3 y3 0 V = {yk(0.675, v(s3))}
+
+* ---- time steps: source breakpoints every 0.2 ns from 2 ns before to 24 ns
+* after each decision, where the phases made inside clkgen give the solver
+* none. With the dc bench's free steps (up to 0.7 ns across the held
+* decision) Newton moved latched comparators into their other state, all four
+* in one step, with no input change.
+Vbp0 bp0 0 PULSE(0 1 {t0 - 2n + 0.0n} 0.2n 0.2n 0.2n {T})
+Rbp0 bp0 0 1k
+Vbp1 bp1 0 PULSE(0 1 {t0 - 2n + 0.8n} 0.2n 0.2n 0.2n {T})
+Rbp1 bp1 0 1k
+Vbp2 bp2 0 PULSE(0 1 {t0 - 2n + 1.6n} 0.2n 0.2n 0.2n {T})
+Rbp2 bp2 0 1k
+Vbp3 bp3 0 PULSE(0 1 {t0 - 2n + 2.4n} 0.2n 0.2n 0.2n {T})
+Rbp3 bp3 0 1k
+Vbp4 bp4 0 PULSE(0 1 {t0 - 2n + 3.2n} 0.2n 0.2n 0.2n {T})
+Rbp4 bp4 0 1k
+Vbp5 bp5 0 PULSE(0 1 {t0 - 2n + 4.0n} 0.2n 0.2n 0.2n {T})
+Rbp5 bp5 0 1k
+Vbp6 bp6 0 PULSE(0 1 {t0 - 2n + 4.8n} 0.2n 0.2n 0.2n {T})
+Rbp6 bp6 0 1k
+Vbp7 bp7 0 PULSE(0 1 {t0 - 2n + 5.6n} 0.2n 0.2n 0.2n {T})
+Rbp7 bp7 0 1k
+Vbp8 bp8 0 PULSE(0 1 {t0 - 2n + 6.4n} 0.2n 0.2n 0.2n {T})
+Rbp8 bp8 0 1k
+Vbp9 bp9 0 PULSE(0 1 {t0 - 2n + 7.2n} 0.2n 0.2n 0.2n {T})
+Rbp9 bp9 0 1k
+Vbp10 bp10 0 PULSE(0 1 {t0 - 2n + 8.0n} 0.2n 0.2n 0.2n {T})
+Rbp10 bp10 0 1k
+Vbp11 bp11 0 PULSE(0 1 {t0 - 2n + 8.8n} 0.2n 0.2n 0.2n {T})
+Rbp11 bp11 0 1k
+Vbp12 bp12 0 PULSE(0 1 {t0 - 2n + 9.6n} 0.2n 0.2n 0.2n {T})
+Rbp12 bp12 0 1k
+Vbp13 bp13 0 PULSE(0 1 {t0 - 2n + 10.4n} 0.2n 0.2n 0.2n {T})
+Rbp13 bp13 0 1k
+Vbp14 bp14 0 PULSE(0 1 {t0 - 2n + 11.2n} 0.2n 0.2n 0.2n {T})
+Rbp14 bp14 0 1k
+Vbp15 bp15 0 PULSE(0 1 {t0 - 2n + 12.0n} 0.2n 0.2n 0.2n {T})
+Rbp15 bp15 0 1k
+Vbp16 bp16 0 PULSE(0 1 {t0 - 2n + 12.8n} 0.2n 0.2n 0.2n {T})
+Rbp16 bp16 0 1k
+Vbp17 bp17 0 PULSE(0 1 {t0 - 2n + 13.6n} 0.2n 0.2n 0.2n {T})
+Rbp17 bp17 0 1k
+Vbp18 bp18 0 PULSE(0 1 {t0 - 2n + 14.4n} 0.2n 0.2n 0.2n {T})
+Rbp18 bp18 0 1k
+Vbp19 bp19 0 PULSE(0 1 {t0 - 2n + 15.2n} 0.2n 0.2n 0.2n {T})
+Rbp19 bp19 0 1k
+Vbp20 bp20 0 PULSE(0 1 {t0 - 2n + 16.0n} 0.2n 0.2n 0.2n {T})
+Rbp20 bp20 0 1k
+Vbp21 bp21 0 PULSE(0 1 {t0 - 2n + 16.8n} 0.2n 0.2n 0.2n {T})
+Rbp21 bp21 0 1k
+Vbp22 bp22 0 PULSE(0 1 {t0 - 2n + 17.6n} 0.2n 0.2n 0.2n {T})
+Rbp22 bp22 0 1k
+Vbp23 bp23 0 PULSE(0 1 {t0 - 2n + 18.4n} 0.2n 0.2n 0.2n {T})
+Rbp23 bp23 0 1k
+Vbp24 bp24 0 PULSE(0 1 {t0 - 2n + 19.2n} 0.2n 0.2n 0.2n {T})
+Rbp24 bp24 0 1k
+Vbp25 bp25 0 PULSE(0 1 {t0 - 2n + 20.0n} 0.2n 0.2n 0.2n {T})
+Rbp25 bp25 0 1k
+Vbp26 bp26 0 PULSE(0 1 {t0 - 2n + 20.8n} 0.2n 0.2n 0.2n {T})
+Rbp26 bp26 0 1k
+Vbp27 bp27 0 PULSE(0 1 {t0 - 2n + 21.6n} 0.2n 0.2n 0.2n {T})
+Rbp27 bp27 0 1k
+Vbp28 bp28 0 PULSE(0 1 {t0 - 2n + 22.4n} 0.2n 0.2n 0.2n {T})
+Rbp28 bp28 0 1k
+Vbp29 bp29 0 PULSE(0 1 {t0 - 2n + 23.2n} 0.2n 0.2n 0.2n {T})
+Rbp29 bp29 0 1k
+Vbp30 bp30 0 PULSE(0 1 {t0 - 2n + 24.0n} 0.2n 0.2n 0.2n {T})
+Rbp30 bp30 0 1k
+Vbp31 bp31 0 PULSE(0 1 {t0 - 2n + 24.8n} 0.2n 0.2n 0.2n {T})
+Rbp31 bp31 0 1k
+Vbp32 bp32 0 PULSE(0 1 {t0 - 2n + 25.6n} 0.2n 0.2n 0.2n {T})
+Rbp32 bp32 0 1k
 
 * ---- supplies and pins (real source impedances)
 Vdd vdd 0 {vdd}
@@ -60,24 +144,64 @@ Crp vrefp 0 100p
 Vrn vrefn_s 0 0.45
 Rrn vrefn_s vrefn 50
 Crn vrefn 0 100p
-* u differential around VCM through 100 ohm a side
-Bup up_s 0 V = {0.9 + v(ys)/2}
-Bun un_s 0 V = {0.9 - v(ys)/2}
-Rup up_s up 100
-Run un_s un 100
-* x1 = x2 = 0: all four pins on VCM through 10 ohm
+* comparator k as in the loop at -+70 % of full scale: u_k = -0.63 V for
+* k = 0, 1 and +0.63 V for k = 2, 3, through 100 ohm a side, and x1_k =
+* (y_k - u_k)/4 from the OTA output, modelled as a source behind 500 ohm with
+* its own output and wire capacitance (estimated); x2 at VCM behind 1 kohm,
+* shared by the four networks as in the top
+Vu0p u0p_s 0 0.585
+Vu0n u0n_s 0 1.215
+Vu1p u1p_s 0 0.585
+Vu1n u1n_s 0 1.215
+Vu2p u2p_s 0 1.215
+Vu2n u2n_s 0 0.585
+Vu3p u3p_s 0 1.215
+Vu3n u3n_s 0 0.585
+Ru0p u0p_s u0p 100
+Ru0n u0n_s u0n 100
+Ru1p u1p_s u1p 100
+Ru1n u1n_s u1n 100
+Ru2p u2p_s u2p 100
+Ru2n u2n_s u2n 100
+Ru3p u3p_s u3p 100
+Ru3n u3n_s u3n 100
+Bx0p x0p_s 0 V = {0.9 + (v(y0) + 0.63)/8}
+Bx0n x0n_s 0 V = {0.9 - (v(y0) + 0.63)/8}
+Bx1p x1p_s 0 V = {0.9 + (v(y1) + 0.63)/8}
+Bx1n x1n_s 0 V = {0.9 - (v(y1) + 0.63)/8}
+Bx2p x2p_s 0 V = {0.9 + (v(y2) - 0.63)/8}
+Bx2n x2n_s 0 V = {0.9 - (v(y2) - 0.63)/8}
+Bx3p x3p_s 0 V = {0.9 + (v(y3) - 0.63)/8}
+Bx3n x3n_s 0 V = {0.9 - (v(y3) - 0.63)/8}
+Rx0p x0p_s x0p 500
+Rx0n x0n_s x0n 500
+Rx1p x1p_s x1p 500
+Rx1n x1n_s x1n 500
+Rx2p x2p_s x2p 500
+Rx2n x2n_s x2n 500
+Rx3p x3p_s x3p 500
+Rx3n x3n_s x3n 500
+Cx0p x0p 0 0.2p
+Cx0n x0n 0 0.2p
+Cx1p x1p 0 0.2p
+Cx1n x1n 0 0.2p
+Cx2p x2p 0 0.2p
+Cx2n x2n 0 0.2p
+Cx3p x3p 0 0.2p
+Cx3n x3n 0 0.2p
 Vx vx_s 0 0.9
-Rx vx_s vx 10
+Rx2sp vx_s x2sp 1k
+Rx2sn vx_s x2sn 1k
+Cx2sp x2sp 0 0.1p
+Cx2sn x2sn 0 0.1p
 
 * ---- phases from the clock generator: clk 0/VDD, 50 %, 1 ns edges through
-* 50 ohm, falling (mid-edge) at t0 + m T, so phase 1 falls just after
-* (the first cycle, t0 - T, runs under the preset)
+* 50 ohm, falling (mid-edge) at t0 + n T
 Vclk clk_s 0 PULSE(0 {vdd} {t0 - 1.5*T - 0.5n} 1n 1n {T/2 - 1n} {T})
 Rclk clk_s clk 50
 Xclk vdd vss clk p1 p1b p1d p1db p2 p2b p2d p2db p2r p2rb lat clkgen
 * the top's other loads on the phases (estimated switch gates and wires):
-* int1 and int2 on p1, p2 and their delayed phases, dacdrv on p2r; the four
-* qsum and the four cmp here are the real loads
+* int1 and int2 on p1, p2 and their delayed phases, dacdrv on p2r
 Cp1   p1   0 0.3p
 Cp1b  p1b  0 0.3p
 Cp2   p2   0 0.3p
@@ -88,17 +212,17 @@ Cp1d  p1d  0 0.3p
 Cp1db p1db 0 0.3p
 Cp2r  p2r  0 0.2p
 Cp2rb p2rb 0 0.2p
-* rstn: low (preset) through the first decision, released at 400 ns
+* rstn: low (preset) through the first cycle, released at 400 ns
 Vrstn rstn_s 0 PWL(0 0 400n 0 401n {vdd})
 Rrstn rstn_s rstn 50
 
 * ---- the quantizer
 Xlad vss vrefp vrefn t1 t2 t3 t4 t5 t6 t7 ladder
 * thresholds: ta = VCM - th/2, tb = VCM + th/2
-Xq0 vdd vss up un vx vx vx vx t7 t1 vcm p1d p1db p2r p2rb sp0 sn0 qsum
-Xq1 vdd vss up un vx vx vx vx t5 t3 vcm p1d p1db p2r p2rb sp1 sn1 qsum
-Xq2 vdd vss up un vx vx vx vx t3 t5 vcm p1d p1db p2r p2rb sp2 sn2 qsum
-Xq3 vdd vss up un vx vx vx vx t1 t7 vcm p1d p1db p2r p2rb sp3 sn3 qsum
+Xq0 vdd vss u0p u0n x0p x0n x2sp x2sn t7 t1 vcm p1d p1db p2r p2rb sp0 sn0 qsum
+Xq1 vdd vss u1p u1n x1p x1n x2sp x2sn t5 t3 vcm p1d p1db p2r p2rb sp1 sn1 qsum
+Xq2 vdd vss u2p u2n x2p x2n x2sp x2sn t3 t5 vcm p1d p1db p2r p2rb sp2 sn2 qsum
+Xq3 vdd vss u3p u3n x3p x3n x2sp x2sn t1 t7 vcm p1d p1db p2r p2rb sp3 sn3 qsum
 Xc0 vddc0 vss sp0 sn0 lat rstn c0 c0b cmp
 Xc1 vdd vss sp1 sn1 lat rstn c1 c1b cmp
 Xc2 vdd vss sn2 sp2 lat rstn c2b c2 cmp
@@ -113,385 +237,198 @@ Cl1b c1b 0 5f
 Cl2b c2b 0 5f
 Cl3b c3b 0 5f
 
+
+.csparam t0 = {t0}
+.csparam per = {T}
+.csparam nsar = {nsar}
+.csparam dsar = {dsar}
+
 .control
-save v(c0) v(c1) v(c2) v(c3) v(c0b) v(c1b) v(c2b) v(c3b) v(lat) v(p2r) v(p1) v(ys)
-+ v(sp0) v(sn0) v(vcm) i(vdd0) i(vrp) v(vdd)
-* every measure starts from a sentinel that no real figure can take, and a
-* failed one is counted in meas_failed
+save v(c0) v(c1) v(c2) v(c3) v(c0b) v(c1b) v(c2b) v(c3b) v(lat) v(p1) v(p2r)
++ v(y0) v(y1) v(y2) v(y3) v(s0) v(s1) v(s2) v(s3) i(vdd0) i(vrp) v(vdd)
+tran 10n 10.6u
+let vh = v(vdd)[0]/2
+let nfail = 0
+let ndec = 26
 
-* ================ runs 1 and 2: R1, coarse then fine =================
-set s_nf = "0"
-set s_bad = "0"
-let pass = 0
-while pass lt 2
-  if pass eq 0
-    set s_nst = "21"
-    set s_kc = "10"
-    set s_stp = "4m"
-    set s_tend = "35.6u"
-  else
-    set s_nst = "9"
-    set s_kc = "4"
-    set s_stp = "1m"
-    set s_tend = "16.9u"
-    alterparam nst = 9
-    alterparam kc = 4
-    alterparam stp = 1m
-    alterparam rth0 = $s_tr0
-    alterparam rth1 = $s_tr1
-    alterparam rth2 = $s_tr2
-    alterparam rth3 = $s_tr3
-    reset
-  end
-  * tstep = T/10: the decision instants and the samples fall on its grid.
-  * Step at most 0.2 ns: the phases are made inside clkgen, so no source
-  * breakpoint marks their edges, and 2 ns steps across lat let Newton land
-  * the SR latches in the wrong state (c0 flipped after its decision) and
-  * blur a 0.12 mV decision
-  tran 39.06n $s_tend 0 0.2n
-  let per = 390.6n
-  let tt = 624.96n
-  let vh = v(vdd)[0]/2
-  let nfail = $s_nf
-  let nst = $s_nst
-  let ncyc = 4*nst + 5
-
-  if pass eq 0
-    * --- supply current of comparator 0 over 80 decisions; the ladder's
-    * reference current
-    let ta = tt + 4*per + 50n
-    let tb = ta + 80*per
-    let qc0 = 1
-    let iref = 1
-    meas tran qc0 integ i(vdd0) from=$&ta to=$&tb > /dev/null
-    meas tran iref avg i(vrp) from=$&ta to=$&tb > /dev/null
-    if (qc0 eq 1) or (iref eq 1)
+* ---- decisions, read 180 ns after each; y_k 1 ns before it
+let cs = vector(4*ndec)
+let yv = vector(4*ndec)
+let n = 0
+while n lt ndec
+  let tr = t0 + n*per + 180n
+  let ty = t0 + n*per - 1n
+  let k = 0
+  foreach node c0 c1 c2 c3
+    let cv = -9
+    let yy = -9
+    meas tran cv find v($node) at=$&tr > /dev/null
+    if cv eq -9
       let nfail = nfail + 1
     end
-    let icmp_ua = -1e6*qc0/(80*per)
-    let iref_ua = -1e6*iref
-
-    * --- kickback at comparator 0's top plates in decision 10 (y = th0):
-    * common-mode and differential excursion from lat rising to p2r rising,
-    * and what is left 1 ns before the reset ends (p2r falling)
-    let tw = tt + 10*per
-    let tw2 = tw + 40n
-    let tw3 = tw + 250n
-    let t1a = 1
-    let t1b = 1
-    let t2 = 1
-    meas tran t1a when v(lat)=$&vh rise=1 from=$&tw to=$&tw2 > /dev/null
-    meas tran t1b when v(p2r)=$&vh rise=1 from=$&tw to=$&tw2 > /dev/null
-    meas tran t2 when v(p2r)=$&vh fall=1 from=$&tw2 to=$&tw3 > /dev/null
-    if (t1a eq 1) or (t1b eq 1) or (t2 eq 1)
+    let cs[4*n + k] = cv gt vh
+    let k = k + 1
+  end
+  let k = 0
+  foreach node y0 y1 y2 y3
+    let yy = -9
+    meas tran yy find v($node) at=$&ty > /dev/null
+    if yy eq -9
       let nfail = nfail + 1
     end
-    let t2 = t2 - 1n
-    let cmin = 9
-    let cmax = 9
-    let dmin = 9
-    let dmax = 9
-    let rp = 9
-    let rn = 9
-    let cmv = (v(sp0) + v(sn0))/2
-    let dfv = v(sp0) - v(sn0)
-    let rpv = v(sp0) - v(vcm)
-    let rnv = v(sn0) - v(vcm)
-    meas tran cmin min cmv from=$&t1a to=$&t1b > /dev/null
-    meas tran cmax max cmv from=$&t1a to=$&t1b > /dev/null
-    meas tran dmin min dfv from=$&t1a to=$&t1b > /dev/null
-    meas tran dmax max dfv from=$&t1a to=$&t1b > /dev/null
-    meas tran rp find rpv at=$&t2 > /dev/null
-    meas tran rn find rnv at=$&t2 > /dev/null
-    if (cmin eq 9) or (cmax eq 9) or (dmin eq 9) or (dmax eq 9) or (rp eq 9) or (rn eq 9)
-      let nfail = nfail + 1
-    end
-    let kick_cm_mv = 1000*(cmax - cmin)
-    let kick_diff_mv = 1000*(dmax - dmin)
-    let resid_mv = 1000*abs(rp)
-    if abs(rn) gt abs(rp)
-      let resid_mv = 1000*abs(rn)
-    end
-    set s_icmp = "$&icmp_ua"
-    set s_iref = "$&iref_ua"
-    set s_kcm = "$&kick_cm_mv"
-    set s_kdf = "$&kick_diff_mv"
-    set s_res = "$&resid_mv"
+    let yv[4*n + k] = yy
+    let k = k + 1
   end
-  set s_nf = "$&nfail"
+  let n = n + 1
+end
 
-  * --- y and c[k] 2 T/10 after each decision, on the linearised grid
-  * (index 16 + 10 m + 2), in a new plot; the preset code at index 9
-  linearize v(ys) v(c0) v(c1) v(c2) v(c3) v(vdd)
-  let vh = v(vdd)[0]/2
-  let nst = $s_nst
-  let ncyc = 4*nst + 5
-  let reset_code = (v(c0)[9] gt vh) + 2*(v(c1)[9] gt vh) + 4*(v(c2)[9] gt vh) + 8*(v(c3)[9] gt vh)
-  let cs = vector(4*ncyc)
-  let yv = vector(ncyc)
-  let code = vector(ncyc)
-  let m = 0
-  while m lt ncyc
-    let i = 18 + 10*m
-    let yv[m] = v(ys)[i]
-    let cs[4*m] = v(c0)[i] gt vh
-    let cs[4*m+1] = v(c1)[i] gt vh
-    let cs[4*m+2] = v(c2)[i] gt vh
-    let cs[4*m+3] = v(c3)[i] gt vh
-    let code[m] = cs[4*m] + cs[4*m+1] + cs[4*m+2] + cs[4*m+3]
-    let m = m + 1
+* ---- trip points: th[k] plus the approximation's final offset, within
+* 0.25 mV (one outside -+255 mV of th[k] reads as the range's end and
+* counts in sar_bad)
+let th = -0.675 + 0.45*vector(4)
+let trip = vector(4)
+let sar_bad = 0
+let tsk = t0 + 15*per
+let k = 0
+foreach node s0 s1 s2 s3
+  let sk = -9
+  meas tran sk find v($node) at=$&tsk > /dev/null
+  if sk eq -9
+    let nfail = nfail + 1
   end
+  let trip[k] = th[k] + sk
+  if abs(sk) gt 0.25
+    let sar_bad = sar_bad + 1
+  end
+  let k = k + 1
+end
 
-  * --- trip point of comparator s from its staircase, midway between the
-  * last 0 and the first 1. A comparator that never trips in its window, or
-  * trips more than once, reads 1e6 mV and counts in r1_bad.
-  let thv = vector(4)
-  let r1_bad = $s_bad
-  let s = 0
-  while s lt 4
-    let last0 = -1
-    let first1 = -1
-    let flips = 0
-    let k = 0
-    while k lt nst
-      let m = nst*s + k
-      if cs[4*m+s] lt 0.5
-        let last0 = k
+* ---- wrong decisions against the ideal thresholds (n = 10..21) and
+* against the trip points (n = 22..25)
+let wrong = 0
+let wrong50 = 0
+let worst_err_mv = 0
+let mem_wrong = 0
+let n = nsar
+while n lt ndec
+  let k = 0
+  while k lt 4
+    let i = 4*n + k
+    let want = yv[i] gt th[k]
+    if n ge 22
+      let want = yv[i] gt trip[k]
+    end
+    if cs[i] ne want
+      if n ge 22
+        let mem_wrong = mem_wrong + 1
       else
-        if first1 lt 0
-          let first1 = k
+        let wrong = wrong + 1
+        let err = 1000*abs(yv[i] - th[k])
+        if err gt 30
+          let wrong50 = wrong50 + 1
+        end
+        if err gt worst_err_mv
+          let worst_err_mv = err
         end
       end
-      if k gt 0
-        if cs[4*m+s] ne cs[4*(m-1)+s]
-          let flips = flips + 1
+    end
+    let k = k + 1
+  end
+  let n = n + 1
+end
+
+* ---- preset code (read 1 ns before decision 0), comparator 0's supply
+* current over decisions 2..25, the ladder's reference current
+let trs = t0 - 1n
+let r0 = -9
+let r1 = -9
+let r2 = -9
+let r3 = -9
+meas tran r0 find v(c0) at=$&trs > /dev/null
+meas tran r1 find v(c1) at=$&trs > /dev/null
+meas tran r2 find v(c2) at=$&trs > /dev/null
+meas tran r3 find v(c3) at=$&trs > /dev/null
+if (r0 eq -9) or (r1 eq -9) or (r2 eq -9) or (r3 eq -9)
+  let nfail = nfail + 1
+end
+let reset_code = (r0 gt vh) + 2*(r1 gt vh) + 4*(r2 gt vh) + 8*(r3 gt vh)
+let ta = t0 + 2*per
+let tb = t0 + 25*per
+let qc0 = 1
+let iref = 1
+meas tran qc0 integ i(vdd0) from=$&ta to=$&tb > /dev/null
+meas tran iref avg i(vrp) from=$&ta to=$&tb > /dev/null
+if (qc0 eq 1) or (iref eq 1)
+  let nfail = nfail + 1
+end
+let icmp_ua = -1e6*qc0/(23*per)
+let iref_ua = -1e6*iref
+
+* ---- lat and p2r rising from phase 1 falling (VDD/2), lat falling, and
+* the decision time (lat rising to the later output crossing) of the
+* memory decisions that toggle, worst of each
+let tlat_ns = 0
+let tlatf_ns = 0
+let tp2r_ns = 0
+let tdec_ns = 0
+let n = 22
+while n lt ndec
+  let tw = t0 + n*per - 5n
+  let tw2 = tw + 45n
+  let t1f = 1
+  let tl = 1
+  let tlf = 1
+  let tp = 1
+  meas tran t1f when v(p1)=$&vh fall=1 from=$&tw to=$&tw2 > /dev/null
+  meas tran tl when v(lat)=$&vh rise=1 from=$&tw to=$&tw2 > /dev/null
+  meas tran tlf when v(lat)=$&vh fall=1 from=$&tw to=$&tw2 > /dev/null
+  meas tran tp when v(p2r)=$&vh rise=1 from=$&tw to=$&tw2 > /dev/null
+  if (t1f eq 1) or (tl eq 1) or (tlf eq 1) or (tp eq 1)
+    let nfail = nfail + 1
+  end
+  let tlat_ns = max(tlat_ns, 1e9*(tl - t1f))
+  let tlatf_ns = max(tlatf_ns, 1e9*(tlf - t1f))
+  let tp2r_ns = max(tp2r_ns, 1e9*(tp - t1f))
+  if n gt 22
+    let k = 0
+    foreach node c0 c1 c2 c3
+      if cs[4*n + k] ne cs[4*(n - 1) + k]
+        let tq = 1
+        meas tran tq when v($node)=$&vh cross=1 from=$&tw to=$&tw2 > /dev/null
+        if tq eq 1
+          let nfail = nfail + 1
         end
+        let tdec_ns = max(tdec_ns, 1e9*(tq - tl))
       end
       let k = k + 1
     end
-    if (flips ne 1) or (first1 lt 0) or (last0 lt 0) or (last0 gt first1)
-      let r1_bad = r1_bad + 1
-      let thv[s] = 1e6
-    else
-      let thv[s] = 1000*(yv[nst*s + last0] + yv[nst*s + first1])/2
-    end
-    let s = s + 1
   end
-
-  * --- codes seen, and the code at each of the five levels
-  let seen = vector(5)*0
-  let m = 0
-  while m lt ncyc
-    let cc = code[m]
-    let seen[cc] = 1
-    let m = m + 1
-  end
-  let codes_seen = seen[0] + seen[1] + seen[2] + seen[3] + seen[4]
-  let lvl_wrong = 0
-  let m = 4*nst
-  while m lt ncyc
-    if code[m] ne (m - 4*nst)
-      let lvl_wrong = lvl_wrong + 1
-    end
-    let m = m + 1
-  end
-
-  * --- the next run centres on these trip points (an unfound one falls
-  * back to the ideal threshold, and has already failed r1_bad)
-  let tr = -0.675 + 0.45*vector(4)
-  let s = 0
-  while s lt 4
-    if thv[s] lt 1e5
-      let tr[s] = thv[s]/1000
-    end
-    let s = s + 1
-  end
-  let tr0 = tr[0]
-  let tr1 = tr[1]
-  let tr2 = tr[2]
-  let tr3 = tr[3]
-  set s_tr0 = "$&tr0"
-  set s_tr1 = "$&tr1"
-  set s_tr2 = "$&tr2"
-  set s_tr3 = "$&tr3"
-  set s_bad = "$&r1_bad"
-  if pass eq 0
-    let coarse_codes = codes_seen
-    let coarse_lvl = lvl_wrong
-    set s_cc = "$&codes_seen"
-    set s_cl = "$&lvl_wrong"
-    set s_rc = "$&reset_code"
-  end
-  let pass = pass + 1
+  let n = n + 1
 end
 
-let th0_mv = thv[0]
-let th1_mv = thv[1]
-let th2_mv = thv[2]
-let th3_mv = thv[3]
-let therr_max_mv = vecmax(abs(thv - 1000*(-0.675 + 0.45*vector(4))))
-let lvl_wrong = lvl_wrong + $s_cl
-let codes_seen = codes_seen
-if $s_cc lt codes_seen
-  let codes_seen = $s_cc
-end
-echo reset_code = $s_rc
+let th0_mv = 1000*trip[0]
+let th1_mv = 1000*trip[1]
+let th2_mv = 1000*trip[2]
+let th3_mv = 1000*trip[3]
+let therr_max_mv = 1000*vecmax(abs(trip - th))
+echo reset_code = $&reset_code
 echo th0_mv = $&th0_mv
 echo th1_mv = $&th1_mv
 echo th2_mv = $&th2_mv
 echo th3_mv = $&th3_mv
 echo therr_max_mv = $&therr_max_mv
-echo r1_bad = $&r1_bad
-echo codes_seen = $&codes_seen
-echo lvl_wrong = $&lvl_wrong
-echo icmp_ua = $s_icmp
-echo iref_ua = $s_iref
-echo kick_cm_mv = $s_kcm
-echo kick_diff_mv = $s_kdf
-echo resid_mv = $s_res
-
-* ============ run 3: R2 around the fine trip points ============
-alterparam mode = 1
-alterparam rth0 = $s_tr0
-alterparam rth1 = $s_tr1
-alterparam rth2 = $s_tr2
-alterparam rth3 = $s_tr3
-reset
-tran 39.06n 13.2u 0 0.2n
-let per = 390.6n
-let tt = 624.96n
-let vh = v(vdd)[0]/2
-let nfail = $s_nf
-let ncyc = 32
-
-* --- lat and p2r (phi2dac) rising, from phase 1 falling (all at VDD/2),
-* worst of the last 8 decisions
-let tlat_ns = 0
-let tp2r_ns = 0
-let m = ncyc - 8
-while m lt ncyc
-  let tw = tt + m*per - 5n
-  let tw2 = tw + 45n
-  let t1f = 1
-  let tl = 1
-  let tp = 1
-  meas tran t1f when v(p1)=$&vh fall=1 from=$&tw to=$&tw2 > /dev/null
-  meas tran tl when v(lat)=$&vh rise=1 from=$&tw to=$&tw2 > /dev/null
-  meas tran tp when v(p2r)=$&vh rise=1 from=$&tw to=$&tw2 > /dev/null
-  if (t1f eq 1) or (tl eq 1) or (tp eq 1)
-    let nfail = nfail + 1
-  end
-  if 1e9*(tl - t1f) gt tlat_ns
-    let tlat_ns = 1e9*(tl - t1f)
-  end
-  if 1e9*(tp - t1f) gt tp2r_ns
-    let tp2r_ns = 1e9*(tp - t1f)
-  end
-  let m = m + 1
-end
-
-* --- decision time: lat rising to the later of q/qb crossing VDD/2, on the
-* decisions that toggle. A toggle that does not come fails its measure,
-* is counted, and leaves about 1e9 ns in the figure.
-let tdec1 = 0
-let tdec8 = 0
-let m = 0
-while m lt ncyc
-  let j = m
-  if j gt 15
-    let j = j - 16
-  end
-  if (j - 4*floor(j/4)) gt 0
-    let tw = tt + m*per
-    let tw2 = tw + 20n
-    let tl = 1
-    let tq = 1
-    let tqb = 1
-    let s = floor(j/4)
-    meas tran tl when v(lat)=$&vh rise=1 from=$&tw to=$&tw2 > /dev/null
-    if s eq 0
-      meas tran tq when v(c0)=$&vh cross=1 from=$&tw to=$&tw2 > /dev/null
-      meas tran tqb when v(c0b)=$&vh cross=1 from=$&tw to=$&tw2 > /dev/null
-    end
-    if s eq 1
-      meas tran tq when v(c1)=$&vh cross=1 from=$&tw to=$&tw2 > /dev/null
-      meas tran tqb when v(c1b)=$&vh cross=1 from=$&tw to=$&tw2 > /dev/null
-    end
-    if s eq 2
-      meas tran tq when v(c2)=$&vh cross=1 from=$&tw to=$&tw2 > /dev/null
-      meas tran tqb when v(c2b)=$&vh cross=1 from=$&tw to=$&tw2 > /dev/null
-    end
-    if s eq 3
-      meas tran tq when v(c3)=$&vh cross=1 from=$&tw to=$&tw2 > /dev/null
-      meas tran tqb when v(c3b)=$&vh cross=1 from=$&tw to=$&tw2 > /dev/null
-    end
-    if (tl eq 1) or (tq eq 1) or (tqb eq 1)
-      let nfail = nfail + 1
-    end
-    let tx = tq
-    if tqb gt tq
-      let tx = tqb
-    end
-    let td = 1e9*(tx - tl)
-    if m lt 16
-      if td gt tdec1
-        let tdec1 = td
-      end
-    else
-      if td gt tdec8
-        let tdec8 = td
-      end
-    end
-  end
-  let m = m + 1
-end
-set s_td1 = "$&tdec1"
-set s_td8 = "$&tdec8"
-set s_tl = "$&tlat_ns"
-set s_tp = "$&tp2r_ns"
-set s_nf = "$&nfail"
-
-* --- the decisions, sampled as in run 1
-linearize v(c0) v(c1) v(c2) v(c3) v(vdd)
-let vh = v(vdd)[0]/2
-let r2_wrong = 0
-let r2_8mv_wrong = 0
-let m = 0
-while m lt 32
-  let i = 18 + 10*m
-  let j = m
-  if j gt 15
-    let j = j - 16
-  end
-  let s = floor(j/4)
-  let want = j - 2*floor(j/2)
-  let got = v(c0)[i] gt vh
-  if s eq 1
-    let got = v(c1)[i] gt vh
-  end
-  if s eq 2
-    let got = v(c2)[i] gt vh
-  end
-  if s eq 3
-    let got = v(c3)[i] gt vh
-  end
-  if got ne want
-    if m lt 16
-      let r2_wrong = r2_wrong + 1
-    else
-      let r2_8mv_wrong = r2_8mv_wrong + 1
-    end
-  end
-  let m = m + 1
-end
-
-echo r2_wrong = $&r2_wrong
-echo r2_8mv_wrong = $&r2_8mv_wrong
-echo tdec_ns = $s_td1
-echo tdec_8mv_ns = $s_td8
-echo tlat_ns = $s_tl
-echo tp2r_ns = $s_tp
-echo meas_failed = $s_nf
+echo sar_bad = $&sar_bad
+echo wrong = $&wrong
+echo wrong50 = $&wrong50
+echo worst_err_mv = $&worst_err_mv
+echo mem_wrong = $&mem_wrong
+echo tdec_ns = $&tdec_ns
+echo tlat_ns = $&tlat_ns
+echo tlatf_ns = $&tlatf_ns
+echo tp2r_ns = $&tp2r_ns
+echo icmp_ua = $&icmp_ua
+echo iref_ua = $&iref_ua
+echo meas_failed = $&nfail
 .endc
 
 .end

@@ -219,3 +219,31 @@ the fix. Newest last.
   CMFB caps.
 - Fix: the top level takes ota1's whole occupancy map; nets that fail to
   route are routed first on the next try (up to six).
+
+## qsum: summing caps floating while the comparator decided
+- Failed: `quant` in the loop's ±70 % arrangement at tt put the trip points
+  of comparators 1 and 2 92 mV off, with 6 wrong decisions at ±50 mV at every
+  corner; `dc` at ss_hot, +70 %, said "above" at y = 0.124 V (101 mV wrong).
+- Cause: every bottom-plate switch opened on p1d, before lat rose, so the top
+  plates were left with a few fF to ground; the opening switches' charge,
+  which differs between 0.585 V and 1.215 V, and the comparator's kickback
+  (300 mV) landed on them.
+- Fix: the u, x1 and tap caps stay driven until p2r, through a local
+  break-before-make pair; only the x2 caps are sampled on p1d, since int2
+  integrates from p2. Trip points now 2.3 to 33 mV from ideal in y, no wrong
+  decision at ±50 mV, none at ±4 mV around the trip point.
+
+## Benches: held latches flipped by long time steps
+- Failed: `quant` with free time steps at tt: all four latches changed state
+  in one 0.7 ns step with no input change; in `dc` at ss_hot a correct
+  decision flipped at 38.88 us while lat fell (144 mV against y).
+- Cause: ngspice's Newton solution jumping to the latch's other stable state
+  within a long step, with trapezoidal and Gear integration alike.
+- Fix: `quant` puts breakpoints every 0.2 ns around each decision. `dc` keeps
+  its 40 ns maximum step for CPU time; a flip there shows as a wrong decision
+  and is listed with its cause.
+
+## quant: 36 times slower with KLU
+- Failed: the rewritten `quant` needed 30 Newton iterations a time point.
+- Cause: KLU on this small deck.
+- Fix: the bench runs with the default solver.
