@@ -145,7 +145,7 @@ XI2RBF p2rbx p2rb vdd vss clkgen_inv wn=5 wp=12
 * not yet reached: a short evaluate window (~3 to ~7 ns). The StrongARM is
 * precharged, every node tied to VDD, for the rest of the cycle while the SR
 * latch holds the decision; a latched StrongARM left high for 20 ns flipped
-* in ngspice's large quiet time steps (see docs/failures.md).
+* in ngspice's large quiet time steps (see doc/failures.md).
 * Tap q: ~50 k of high-R poly into a 7x7 um MIM (~105 fF) from r0.
 XRQ r0 rq vss sky130_fd_pr__res_high_po w=0.35 l=50
 XCQ rq vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7

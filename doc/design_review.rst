@@ -1,0 +1,175 @@
+Design review of ullshaper
+==========================
+
+Each finding of the design reviews, with its failing case, its severity, the
+fix or the reason for none, and the test or run that covers it. R1 to R10
+come from the review of the plan (by reading, before any circuit), the
+flicker case from the second review, R11 to R16 from the review of the
+first whole circuit. Severity: high (a binding row fails or reads falsely),
+medium (a row is at risk at some corner or the check is weaker than it
+reads), low (cost or reporting). Figures name the run that made them; "the
+sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - R1
+     - ``qsum`` reset only the comparator node and left the threshold caps
+       on their taps, so every threshold became 0 plus offset; the ideal
+       loop then used codes 0 and 4 only and x2 reached 0.77 V at ±70 %.
+     - high
+     - In reset every bottom plate, the threshold caps' too, goes to VCM;
+       in evaluation they switch to u, x1, x2 and the crossed taps.
+     - Bench ``quant``: trip point of each comparator referred to y at every
+       corner; ``dc`` code histogram (codes at ±70 % are the two neighbours
+       of the input, as in ``model/loop.py``).
+   * - R2
+     - The comparator fired while ``qsum`` was reset on phase 2, so
+       decisions near a threshold were set by the reset edge.
+     - high
+     - Signal switches open on p1d, the reset p2r starts with phi2dac after
+       the decision is latched.
+     - Bench ``quant`` on the real ``clkgen`` phases: decision time, lat and
+       p2r edges printed at every corner.
+   * - R3
+     - ``int1`` settling at ss_hot about 167 ns against 160 ns before
+       extraction.
+     - high
+     - ``ota1`` up to 350 µA budget, loaded GBW >= 19 MHz at ss_hot, phase-2
+       switches Ron C <= 2 ns.
+     - Row ``int1_settle`` at every corner in both configurations (bench
+       ``settle`` with the IP's blocks around the extracted ``int1``; bench
+       ``settle_int1``, ``int1`` alone, in ``signoff/int1.toml``).
+   * - R4
+     - CI runtime unmeasured, 30 to 35 min at best.
+     - low
+     - Faults on cheap rows, one transistor run serves track, swing, power
+       and agreement.
+     - ``time bash .ci/run``, recorded in the README.
+   * - R5
+     - ``startup`` timed from VDD reaching 1.62 V never triggers at the
+       1.62 V corners.
+     - medium
+     - Time from the end of a 10 µs ramp of the source behind the pin; a run
+       that never settles prints its length.
+     - Bench ``startup`` at every corner; planted fault 2 fails it on t_us.
+   * - R6
+     - The AC benches had no defined operating point under SC CMFB.
+     - high
+     - Operating point from a transient settled at the same corner; ERROR
+       (void run) when an output common mode is over 25 mV from VCM.
+     - ``ota1_ac``, ``ota2_ac`` print each phase's output common mode at
+       every corner.
+   * - R7
+     - Overload: in the ideal loop x2 grows without bound beyond about 0.97
+       of full scale; no stable input range stated.
+     - medium
+     - Open: the model that finds the stable range and the ``overload`` run
+       come with the model (listed in ``signoff/pending``).
+     - None yet.
+   * - R8
+     - At power-up the SR latches start mid-rail and the pointer stays
+       unknown while common-mode checks pass.
+     - high
+     - RST_N presets the latches to code 2, the logic releases reset on
+       lclk, whole-circuit benches fail on X at sel or dout.
+     - Bench ``rtl`` (reset test in Icarus); ``startup`` fails on any DOUT or
+       sel sample between 10 % and 90 % of VDD after reset.
+   * - R9
+     - Planted fault 1 as first written (one DAC unit 10 % large) moves SNDR
+       only to 75 to 79 dB and may go uncaught.
+     - medium
+     - Fault 1 is one DAC unit 25 % small, naming row sndr.
+     - Open: comes with the model (listed).
+   * - R10
+     - Planted fault 2 as first written (CMFB refresh on the wrong phase)
+       still refreshes, so no row moves.
+     - medium
+     - Fault 2 swaps VCM and vbref on ``ota1``'s refresh capacitors, in the
+       schematic and in the layout script alike.
+     - ``[[fault]] cmfb_refs_swapped`` (row startup) in the sign-off run.
+   * - flicker
+     - ``ota1``'s flicker noise, about 16.5 µVrms at the input with its charge
+       gain of about 2, is in neither the noise budget nor the sndr row.
+     - medium
+     - Bench ``noise`` integrates it from 10 Hz at each corner; the model is
+       to take it from there (listed with row sndr).
+     - Bench ``noise`` (stretch row) at every corner.
+   * - R11
+     - ``settle`` timed the second step (0.5 to 1.0 V): RST_N rose 10 ns
+       before p2r of cycle 2; step_v 0.461 V at ss_hot.
+     - high
+     - RST_N released in phase 1 of cycle 3; the run fails unless x1 starts
+       within 5 mV of 0 and steps by 0.49 to 0.51 V; the top's x1 wire loads
+       added; the hold cut from 2 µs to 500 ns (x1 within 0.2 µV of its 2 µs
+       value from 250 ns on, at tt, ss_hot and ff_hot).
+     - ``settle`` prints x1start_mv and step_v at every corner.
+   * - R12
+     - ``ota1_ac`` and ``ota2_ac`` loaded the outputs with the phase-1
+       sampling caps in the phase-2 network, so the margin belonged to
+       neither phase.
+     - medium
+     - One network per phase, each with its feedback factor and load, built
+       from ``int1``'s and ``int2``'s own switches and capacitors and four
+       real summing networks; pm_deg and cm_pm_deg are the worse phase.
+     - ``ota1_ac``, ``ota2_ac`` print pm1, pm2, cm_pm1, cm_pm2 at every
+       corner.
+   * - R13
+     - ``startup`` passed with a dead loop: input 0, DOUT and sel unchecked;
+       t_us read one period early.
+     - high
+     - Input +0.5 of full scale; a sample is bad on a common mode over
+       25 mV or a DOUT or sel line between 10 % and 90 % of VDD after reset;
+       a mean code more than 2 % of span off its ideal prints the run length;
+       t_us from the last bad sample plus one period.
+     - ``startup`` at every corner; planted fault 2.
+   * - R14
+     - The quantizer decided against y = u + 4 x1 + 2 x2 by up to 81 mV at
+       tt, and at ss_hot flipped to "below" at y = 0.645 V as lat fell; x2
+       then reached 0.569 V. x1 also peaked 0.07 to 0.15 V beyond its sampled
+       value at p2r.
+     - high
+     - Two causes, found by simulation. (1) Every ``qsum`` bottom plate was
+       cut on p1d before lat rose, so the top plates floated with a few fF
+       to ground and took the switches' level-dependent charge and the
+       kickback (comparator 2 at 31.46 µs, ss_hot: input difference from
+       -12.4 to +3.1 mV as p1d fell, "above" 101 mV below the threshold).
+       Fix: the u, x1 and tap caps stay driven until p2r; only x2 is
+       sampled on p1d. ``quant`` now gives no wrong decision at ±50 mV at
+       any corner (6 before) and trip points 2.3 to 33 mV from ideal in y.
+       (2) Held latches flip in long ngspice steps, with no cause in the
+       circuit (all four at once in one 0.7 ns step in ``quant``; the
+       38.88 µs case in ``dc`` at ss_hot). ``quant`` puts breakpoints
+       around each decision; ``dc`` keeps its 40 ns step for CPU time, and a
+       flip there counts as a wrong decision, listed with this cause. The
+       spike: the Cs1 and DAC switches now have one time constant (one
+       device a reference, PMOS-led Cs1 switch); what is left is the net
+       charge fed through Ci1 onto the lightly loaded output, about half
+       of x1's step, the wrong way (``spike``: 0.089, 0.061, 0.113, 0.088 V
+       at tt, ss_cold, ss_hot, ff_hot). Slower switches would cut it at
+       the cost of settling time, and the swing row holds with it.
+     - ``quant`` steps y alternately above and below each threshold, both
+       orders, at ±10 and ±50 mV, at every corner; ``dc`` prints
+       wrong_decisions, decision_error_mv and the sampled swings beside
+       swing_v; bench ``spike`` prints the excursion at phi2dac.
+   * - R15
+     - ``noise`` took the switch kT/C from .noise of lvt switches, 8 % (tt)
+       to 17 % (ss_cold) under the equipartition value.
+     - low
+     - The larger of the two is used (switch term 13.0 µV at tt, 10.8 at
+       ss_cold, 13.4 at ss_hot, 15.2 at ff_hot).
+     - ``noise`` at every corner (stretch row).
+   * - R16
+     - CI cost 239 CPU-minutes on the reviewer's machine: two hours on two
+       cores before the mismatch rows, the faults, the model and the drawn
+       ``int1``.
+     - high
+     - CI_FIX
+     - ``time bash .ci/run``, user plus sys, for the head and for 83864de on
+       the same machine, in the README.

@@ -93,20 +93,21 @@ runs.
 ## Blocks
 
 One leaf cell a file in `ip/`, hand-written SPICE on sky130_fd_pr devices,
-with junction areas and estimated wire loads; sizes are explained beside the
-devices.
+with junction areas; sizes are explained beside the devices. `int1`, with
+`ota1` inside, is drawn by `layout/int1.py` and simulated extracted
+(capacitance) in every bench; the other cells carry estimated wire loads.
 
 | cell | what it is |
 |---|---|
 | `ota1` | NMOS-input (lvt) folded cascode, fully differential, switched-capacitor CMFB; about 186 µA |
-| `int1` | first integrator: `ota1`, Cs1 = 4 Cu, 4 DAC units Cu, Ci1 = 8 Cu per side (Cu = 375 fF cap_mim_m3_1), lvt transmission gates, bottom-plate sampling, reset across Ci1 |
+| `int1` | first integrator: `ota1`, Cs1 = 4 Cu, 4 DAC units Cu, Ci1 = 8 Cu per side (Cu = 375 fF cap_mim_m3_1), bottom-plate sampling, reset across Ci1; each DAC unit reaches VREFP through a PMOS and VREFN through an NMOS, sized with the PMOS-led Cs1 switch for one time constant |
 | `ota2`, `int2` | the same OTA at a quarter of the current; Cs2 = Ci2 = 250 fF |
-| `qsum` | one comparator's passive summing network, Cq x (1, 4, 2, 1), Cq = 25 fF, reset to VCM on p2r |
+| `qsum` | one comparator's passive summing network, Cq x (1, 4, 2, 1), Cq = 25 fF; the u, x1 and tap caps stay driven until p2r, the x2 caps are sampled on p1d |
 | `cmp` | StrongARM comparator and NAND SR latch, preset to code 2 by RST_N |
 | `ladder` | res_high_po ladder, 8 equal segments from VREFP to VREFN |
 | `bias` | IBIAS (10 µA in) mirrored to the two OTAs' references |
 | `clkgen` | non-overlapping two-phase clock with delayed phases p1d, p2d, p2r (phi2dac) and the comparator strobe lat |
-| `dacdrv` | DAC gate driver: a_i = sel_i and p2r, b_i = not sel_i and p2r, break-before-make |
+| `dacdrv` | DAC gate driver: a_i = sel_i and p2r, b_i = not sel_i and p2r, break-before-make; a fifth leg gives p2c for int1's Cs1 switches with the same delay |
 | `ullshaper` (top) | wires the blocks; holds the DWA logic (`rtl/dwa.sv`) as d_cosim with its bridges |
 
 The DWA pointer (`rtl/dwa.sv`, synthesisable SystemVerilog) selects the n
@@ -115,48 +116,78 @@ units from the pointer on and moves the pointer by n on each rising lclk
 sel = 0011 and DOUT = 2 while in reset. `rtl/dwa_cosim.sv` wraps it for
 ngspice's d_cosim with Icarus (one input and one output vector).
 
+The layout of `int1` (159 x 159 µm): `ota1` along the top, its input pair
+(32 fingers a side) and output sinks in ABBA order between dummies; the
+switches in one row below it; the 32 units of Cs1, DAC and Ci1 in a 10 x 6
+array with a ring of dummy units, both sides from one pattern. The picture
+`doc/int1_layout.png` is written by `layout/int1.py` (`$PYTHON_EXE
+layout/int1.py build/layout/int1.gds doc/int1_layout.png`).
+
+![int1 layout](doc/int1_layout.png)
+
 ## Set-up commands
 
     make sim     # the modulator at typical: +70 % DC and a short sine, codes and swings
     make test    # what CI runs before sign-off: the logic build and the pytest suite
 
-`make signoff` runs the whole sign-off, and `.ci/run` does what CI does
-(installs the Python packages, `make test`, then `signoff run` on
-`signoff/ullshaper.toml`).
+`make layout` draws `int1` (GDS into `build/layout/`), `make signoff` runs
+the whole sign-off of `signoff/ullshaper.toml`, and `.ci/run` does what CI
+does (installs the Python packages, `make test`, `make layout`, then
+`signoff run` on each configuration in `signoff/`: `ullshaper.toml`, kind
+models, and `int1.toml`, kind analog, with DRC, LVS and the extracted
+settling row). Outside CI, `make mismatch` runs `quant` on 20 fixed-seed
+mismatch draws at tt and prints each comparator's untrimmed offset, and
+`make crossings` runs each block's shortest bench at the corners outside CI
+(`benches/crossings.toml`).
 
 The project needs these tools on the machine: ngspice (45, with XSPICE and
 the Icarus shim for d_cosim), Icarus Verilog, GNU make, Python 3 with pytest,
-the SKY130 kit under `$PDK_ROOT` (sky130A), and **signoff**, the project's
-sign-off command. signoff judges every row of the locked specification; its
-last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF
-OPEN` means that everything that failed stands in `signoff/pending`.
+Magic, netgen and KLayout with its Python module (`$PYTHON_EXE`), the SKY130
+kit under `$PDK_ROOT` (sky130A), and **signoff**, the project's sign-off
+command. signoff judges every row of the locked specification; its last line
+is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed stands in `signoff/pending`.
 
 ## Design notes: where the build departs from the plan, and why
 
 - **Comparator strobe.** lat is high from about 3 ns to about 8 ns after
   phase 1 falls (tt), not to 25 ns: a latched StrongARM left high through the
   quiet part of phase 2 flipped in ngspice's large time steps. The decision is
-  held by the static SR latch; the precharge kickback lands on the floating
-  summing caps and is cleared by their reset at p2r (14 ns at tt).
+  held by the static SR latch.
+- **Summing caps driven through the decision.** The plan samples every
+  `qsum` bottom plate on p1d. As built only the x2 caps are, since int2
+  starts to integrate on p2; the u, x1 and tap caps stay on their sources
+  until p2r, so the top plates are held through 150 fF to driven nodes while
+  the comparator decides. With every plate floating the switches' charge and
+  the kickback moved decisions by up to 130 mV in y.
 - **Input and DAC charge together.** int1's Cs1 bottom plates go to VCM on
-  p2r, with the DAC units, so x1 moves only by b1 (u - v); with the input
-  charge 11 ns ahead of the DAC's, x1 swung past 0.6 V at -70 %.
+  p2c, a dacdrv leg with the DAC legs' delay, and each DAC unit has one
+  device a reference, so the charges arrive with one time constant. The net
+  charge b1 (u - v) still reaches the summing node faster than the OTA can
+  follow and is fed through Ci1 onto the lightly loaded output: x1 moves
+  first by about half of its step, the wrong way (bench `spike`).
 - **Co-simulation re-drive.** `rtl/dwa_cosim.sv` sends each new output value
   once more, 1 ns after the event (sel after any input change, DOUT after
   lclk), because ngspice's d_cosim can lose an output event when it rejects
   an analog step after Icarus has moved on. DOUT is valid from 2 ns after
   lclk in co-simulation. The RTL (`rtl/dwa.sv`) is not affected.
-- Every failure met, with its cause and fix: `docs/failures.md`. Each
-  design-review finding, what was run and its result: `docs/review.md`.
+- **Time steps.** `dc` and `startup` run at reltol 2e-3 with a 40 ns maximum
+  step (a third to a half less CPU time at the same figures); looser
+  settings let held latches flip numerically. `quant` puts breakpoints every
+  0.2 ns around each decision for the same reason.
+- Every failure met, with its cause and fix: `doc/failures.md`. Each
+  design-review finding, its severity, fix and the test or run that covers
+  it: `doc/design_review.rst`.
 
 ## Layout of the project
 
 | folder | what |
 |---|---|
 | `ip/` | one leaf cell a file, and the top `ullshaper.spice` |
-| `benches/` | plain ngspice decks: `dc`, `ota1_ac`, `ota2_ac`, `settle`, `startup`, `noise` (rows); `quant`, `clkgen`, `cosim`, `sine` (design and review benches) |
+| `benches/` | plain ngspice decks: `dc`, `ota1_ac`, `ota2_ac`, `settle`, `settle_int1`, `startup`, `noise` (rows); `quant`, `clkgen`, `cosim`, `spike`, `sine` (design and review benches); `crossings.toml` and `offsets.py` |
+| `layout/` | `int1.py`, the klayout.db script that draws `int1` |
 | `rtl/` | the DWA logic and its co-simulation wrapper |
 | `model/` | the ideal loop of the architecture (`loop.py`) and the DWA pointer (`dwa.py`); the model of errors and noise is not built yet |
-| `signoff/` | `ullshaper.toml` (kind models), the locked limits copy, `pending` |
+| `signoff/` | `ullshaper.toml` (kind models), `int1.toml` (kind analog), the locked limits copies, `pending` |
 | `tests/` | pytest, the Icarus bench of the logic (`tests/rtl/`), `faults/*.patch` |
-| `docs/` | `review.md`, `failures.md` |
+| `doc/` | `design_review.rst`, `failures.md`, `crossings.md`, `int1_layout.png` |
