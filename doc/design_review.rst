@@ -135,25 +135,23 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
        then reached 0.569 V. x1 also peaked 0.07 to 0.15 V beyond its sampled
        value at p2r.
      - high
-     - Two causes, found by simulation. (1) Every ``qsum`` bottom plate was
-       cut on p1d before lat rose, so the top plates floated with a few fF
-       to ground and took the switches' level-dependent charge and the
+     - Two causes, found by simulation. (1) Every ``qsum`` bottom plate is
+       cut on p1d before lat rises, so the top plates float with a few fF
+       to ground and take the switches' level-dependent charge and the
        kickback (comparator 2 at 31.46 µs, ss_hot: input difference from
        -12.4 to +3.1 mV as p1d fell, "above" 101 mV below the threshold).
-       Fix: the u, x1 and tap caps stay driven until p2r; only x2 is
-       sampled on p1d. ``quant`` now gives no wrong decision at ±50 mV at
-       any corner (6 before) and trip points 2.3 to 33 mV from ideal in y.
-       (2) Held latches flip in long ngspice steps, with no cause in the
-       circuit (all four at once in one 0.7 ns step in ``quant``; the
-       38.88 µs case in ``dc`` at ss_hot). ``quant`` puts breakpoints
-       around each decision; ``dc`` keeps its 40 ns step for CPU time, and a
-       flip there counts as a wrong decision, listed with this cause. The
-       spike: the Cs1 and DAC switches now have one time constant (one
-       device a reference, PMOS-led Cs1 switch); what is left is the net
-       charge fed through Ci1 onto the lightly loaded output, about half
-       of x1's step, the wrong way (``spike``: 0.089, 0.061, 0.113, 0.088 V
-       at tt, ss_cold, ss_hot, ff_hot). Slower switches would cut it at
-       the cost of settling time, and the swing row holds with it.
+       A fix that kept the u, x1 and tap caps driven until p2r gave no wrong
+       decision at ±50 mV in ``quant`` but 18 to 31 wrong decisions in 120
+       cycles in ``dc`` at ss_hot and ff_hot (commit 874f9b7), so it was
+       taken back: open, listed. (2) Held latches flip in long ngspice
+       steps with no cause in the circuit (all four at once in one 0.7 ns
+       step in ``quant``; the 38.88 µs case in ``dc`` at ss_hot); ``quant``
+       puts breakpoints around each decision, ``dc`` does not yet (CPU
+       time). The spike: the Cs1 and DAC switches now have one time
+       constant (one device a reference, PMOS-led Cs1 switch); what is left
+       is the net charge fed through Ci1 onto the lightly loaded output,
+       about half of x1's step, the wrong way (``spike``: 0.089, 0.061,
+       0.113, 0.088 V at tt, ss_cold, ss_hot, ff_hot).
      - ``quant`` steps y alternately above and below each threshold, both
        orders, at ±10 and ±50 mV, at every corner; ``dc`` prints
        wrong_decisions, decision_error_mv and the sampled swings beside

@@ -80,15 +80,27 @@ At +70 % each of the four DAC units is selected 102 times in the 120 cycles
 (spread 0), and no unknown reached sel or DOUT after reset in any of these
 runs.
 
-## Runtime (review finding R4)
+## Runtime (review findings R4 and R16)
 
-- One `dc` point at ss_cold: 390 s (6.5 min) of wall time, inside a whole
-  `signoff run` with 7 jobs on 8 cores (run build/signoff/full1, 2026-12-23).
-- The ss_cold point at +70 % in the `.ci/run` of commit `83cf79e`: 278 s (4.6 min),
-  with the other runs of that sign-off beside it.
-- The whole `.ci/run` on a clean clone: 13 min 50 s of wall time on 8 cores
-  (98 core-minutes) for commit `bb54ca3`, 10 min 24 s (77 core-minutes) for
-  commit `83cf79e`.
+CI is budgeted in CPU time (user plus sys of `time bash .ci/run`), since a CI
+machine may have 2 cores: at most 150 CPU-minutes on a machine as slow as the
+one that took 239 CPU-minutes for commit 83864de.
+
+| run (this machine, 8 cores, 2026-12-23) | wall | CPU (user + sys) |
+|---|---|---|
+| `.ci/run` of 83864de, clean clone, with other work on the machine; one `dc` run hit its 20-minute time-out | 34 min 37 s | 146.6 min |
+| the same, second run, also under load; its four `settle` runs were cut short | 36 min 13 s | 169.0 min |
+| `.ci/run` of this head (see Results) | RUNTIME_WALL | RUNTIME_CPU |
+
+- One `dc` point (tt, +70 %) of the schematic int1 at the deck's earlier
+  tolerance: 415 CPU-seconds; at reltol 2e-3 with a 40 ns maximum step
+  263 CPU-seconds (private runs under build/lead/tol).
+- With the extracted int1 every `dc` point costs about twice that (over
+  9 CPU-minutes in the CI run of this head), which the budget does not
+  absorb: the 150 CPU-minute budget is not met (see `signoff/pending`, key
+  `ci_cost`).
+- `startup` 141 to 152 CPU-seconds a run, `settle` 45 to 49, the AC benches
+  40 to 67, `noise` 19 to 25 (schematic int1, runs under build/benches).
 
 ## Blocks
 
@@ -102,7 +114,7 @@ with junction areas; sizes are explained beside the devices. `int1`, with
 | `ota1` | NMOS-input (lvt) folded cascode, fully differential, switched-capacitor CMFB; about 186 µA |
 | `int1` | first integrator: `ota1`, Cs1 = 4 Cu, 4 DAC units Cu, Ci1 = 8 Cu per side (Cu = 375 fF cap_mim_m3_1), bottom-plate sampling, reset across Ci1; each DAC unit reaches VREFP through a PMOS and VREFN through an NMOS, sized with the PMOS-led Cs1 switch for one time constant |
 | `ota2`, `int2` | the same OTA at a quarter of the current; Cs2 = Ci2 = 250 fF |
-| `qsum` | one comparator's passive summing network, Cq x (1, 4, 2, 1), Cq = 25 fF; the u, x1 and tap caps stay driven until p2r, the x2 caps are sampled on p1d |
+| `qsum` | one comparator's passive summing network, Cq x (1, 4, 2, 1), Cq = 25 fF, bottom plates sampled on p1d, reset to VCM on p2r |
 | `cmp` | StrongARM comparator and NAND SR latch, preset to code 2 by RST_N |
 | `ladder` | res_high_po ladder, 8 equal segments from VREFP to VREFN |
 | `bias` | IBIAS (10 µA in) mirrored to the two OTAs' references |
@@ -154,12 +166,12 @@ that everything that failed stands in `signoff/pending`.
   phase 1 falls (tt), not to 25 ns: a latched StrongARM left high through the
   quiet part of phase 2 flipped in ngspice's large time steps. The decision is
   held by the static SR latch.
-- **Summing caps driven through the decision.** The plan samples every
-  `qsum` bottom plate on p1d. As built only the x2 caps are, since int2
-  starts to integrate on p2; the u, x1 and tap caps stay on their sources
-  until p2r, so the top plates are held through 150 fF to driven nodes while
-  the comparator decides. With every plate floating the switches' charge and
-  the kickback moved decisions by up to 130 mV in y.
+- **Quantizer decisions (open).** The summing caps float on the comparator
+  inputs from p1d falling until the decision, and the opening switches'
+  level-dependent charge and the kickback move decisions by up to about
+  100 mV in y (bench `quant`). Keeping the u, x1 and tap caps driven until
+  p2r cured it in `quant` but made the whole circuit decide wrongly at
+  ss_hot and ff_hot, so the cell is as before; see `doc/failures.md`.
 - **Input and DAC charge together.** int1's Cs1 bottom plates go to VCM on
   p2c, a dacdrv leg with the DAC legs' delay, and each DAC unit has one
   device a reference, so the charges arrive with one time constant. The net

@@ -228,10 +228,14 @@ the fix. Newest last.
   plates were left with a few fF to ground; the opening switches' charge,
   which differs between 0.585 V and 1.215 V, and the comparator's kickback
   (300 mV) landed on them.
-- Fix: the u, x1 and tap caps stay driven until p2r, through a local
-  break-before-make pair; only the x2 caps are sampled on p1d, since int2
-  integrates from p2. Trip points now 2.3 to 33 mV from ideal in y, no wrong
-  decision at ±50 mV, none at ±4 mV around the trip point.
+- Tried: the u, x1 and tap caps driven until p2r, through a local
+  break-before-make pair, with only the x2 caps sampled on p1d. In `quant`
+  the trip points came within 2.3 to 33 mV of ideal in y with no wrong
+  decision at ±50 mV. In the whole circuit (`dc` in the sign-off run of
+  commit 874f9b7) it decided wrongly 18 to 31 times in 120 cycles at ss_hot
+  and ff_hot, with swing_v 0.61 to 1.51 V.
+- Status: reverted to the cell sampled on p1d; open, listed in
+  `signoff/pending` (key `quantizer`).
 
 ## Benches: held latches flipped by long time steps
 - Failed: `quant` with free time steps at tt: all four latches changed state
