@@ -168,6 +168,10 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
        cores before the mismatch rows, the faults, the model and the drawn
        ``int1``.
      - high
-     - CI_FIX
+     - ``dc`` and ``startup`` at reltol 2e-3 with a 40 ns maximum step (0.63
+       and about 0.4 of the CPU time), ``settle`` held 500 ns instead of
+       2 µs, faults on ``startup`` and ``lvs``. Not enough: with the
+       extracted int1 a ``dc`` point costs over 9 CPU-minutes here; open,
+       listed (key ``ci_cost``).
      - ``time bash .ci/run``, user plus sys, for the head and for 83864de on
        the same machine, in the README.

@@ -35,50 +35,41 @@ so NTF = (1 - z^-1)^2 and STF = 1.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit `83cf79e` (2026-12-23; the same figures
-as that of `bb54ca3` before it): its `signoff run`
-ended **SIGNOFF OPEN** (everything that failed is on `signoff/pending`). Worst
-figure over the corners tt, ss_cold, ss_hot and ff_hot unless the row names
-fewer; "schematic" means the leaf cells' SPICE with estimated wire loads, no
-layout extracted yet. Taken from that run's `spec/table.md`.
+The head does not pass its sign-off. In the `.ci/run` of commit `004331c`
+on a clean clone (2026-12-23), `signoff/int1.toml` ended **SIGNOFF PASS**:
+DRC clean in KLayout and Magic, LVS matched for `int1` and `ota1`, planted
+fault 3 caught, and `int1_settle` on the extracted `int1` alone 92.7, 113.3,
+114.7 and 89.3 ns at tt, ss_cold, ss_hot and ff_hot (the same figures as
+`signoff sim signoff/int1.toml settle --corner tt,ss_cold,ss_hot,ff_hot`).
+In the same run the whole modulator, with `int1` extracted, misses rows that
+the first landing met. The `dc` points that had finished when this was
+written:
 
-| row | limit | worst | where | status |
+| corner, input | err_pct | swing_v | sampled swing | wrong decisions (worst, mV) |
 |---|---|---|---|---|
-| sndr (model) | >= 78 dB | — | — | not measured: the model is not built (pending) |
-| sfdr (model) | >= 84 dBc | — | — | not measured: the model is not built (pending) |
-| agreement | <= 0.5 % of span | — | — | not measured: no dc post script yet (pending) |
-| ota1_gain | >= 60 dB | 65.2 dB | ss_hot | met, schematic |
-| ota1_pm | >= 60 deg | 80.9 deg | ff_hot | met, schematic |
-| ota1_cm_pm | >= 45 deg | 90.2 deg | ff_hot | met, schematic |
-| ota2_pm | >= 60 deg | 82.3 deg | ff_hot | met, schematic |
-| ota2_cm_pm | >= 45 deg | 89.3 deg | ff_hot | met, schematic |
-| startup | <= 20 us | 0 us | all corners | met, transistors (common modes inside 25 mV by the ramp's end) |
-| int1_settle | <= 160 ns | 106.9 ns | ss_cold | met, schematic (63.9 ns least); extracted layout not drawn yet |
-| track_tt | <= 1 % of span | 0.21 % | tt, -70 % | met, transistors |
-| swing_tt | <= 0.6 V | 0.229 V | tt, -70 % | met, transistors |
-| track | <= 1 % of span | 0.21 % | tt, -70 % | met, transistors |
-| swing | <= 0.6 V | 0.569 V | ss_hot, +70 % | met, transistors (little margin) |
-| power | <= 1.1 mW | 0.427 mW | tt | met, transistors (reference current 46.8 uA reported apart) |
-| logic_bench | 0 | 0 | — | met (4260 vectors) |
-| logic_reset | 0 | 0 | — | met |
-| flow_setup, flow_hold, flow_route | >= 0 ns, >= 0 ns, 0 | — | — | not measured: no flow script yet (pending) |
-| sndr_stretch (stretch) | >= 84 dB | — | — | not measured (model) |
-| noise (stretch) | <= 25 uVrms | 32.4 uVrms | ff_hot | missed (22.2 to 32.4); an estimate from .noise, see `benches/noise.sp` |
+| tt, -70 % | 1.04 % | 0.356 V | 0.184 V | 4 (103) |
+| tt, 0 | 0 % | 0.329 V | 0.221 V | 10 (118) |
+| tt, +70 % | 0.21 % | 0.433 V | 0.396 V | 3 (624) |
+| ss_cold, -70 % | 0.83 % | 1.629 V | 1.604 V | 9 (1635) |
+| ss_cold, 0 | 0.42 % | 0.266 V | 0.253 V | 21 (271) |
+| ss_cold, +70 % | 0.42 % | 0.979 V | 0.971 V | 11 (1649) |
+| ss_hot, -70 % | 0 % | 0.433 V | 0.236 V | 3 (158) |
+| ss_hot, 0 | 0.21 % | 0.282 V | 0.207 V | 9 (156) |
 
-Codes at typical (run `signoff sim signoff/ullshaper.toml dc --corner tt
---at dcin=-0.7,0,0.7`, 2026-12-23, the same figures as the CI run above): in
-the 120 cycles of the window, -70 % DC gives code 0 49 times and code 1 71
-times, 0 gives code 2 every cycle, and +70 % gives code 3 71 times and code 4
-49 times. So the two ±70 % runs use codes 0, 1, 3 and 4, and code 2 appears
-only at 0: a DC input settles into a limit cycle of the two codes around it.
-The architecture's loop equations (`model/loop.py`, its test in
-`tests/test_loop.py`) do the same: 48/72 and 72/48 at ±70 %, no code 2. The
-short sine of `make sim` (-3.5 dBFS, 10 kHz, 256 cycles; `signoff sim
-signoff/ullshaper.toml sine --corner tt`, 2026-12-23) uses all five codes
-(19, 73, 71, 75 and 18 times), with x1 swinging to 0.340 V and x2 to 0.240 V.
-At +70 % each of the four DAC units is selected 102 times in the 120 cycles
-(spread 0), and no unknown reached sel or DOUT after reset in any of these
-runs.
+So track_tt, track and swing fail (limits 1 % of span and 0.6 V). Power at
+tt is 0.433 mW. Before the DAC switches and the drawn `int1` came in, the
+same deck at tt, +70 % (schematic `int1` of commit c39d8d2, private run
+build/lead/dc_tt) gave err_pct 0.21 %, swing_v 0.377 V, sampled swing
+0.166 V and no wrong decision. The cause of the wrong decisions in the run
+above is not found yet; decisions wrong by more than 1 V point at the
+numerical latch flips of `doc/failures.md` as much as at the circuit.
+
+Benches on the schematic `int1` at tt, ss_cold, ss_hot and ff_hot (runs
+under build/benches, before the layout keys): ota1 gain 69.0, 68.1, 65.5 and
+69.2 dB; worse-phase margins ota1 74.9, 75.9, 79.1 and 71.5 deg (CM 88.3,
+94.5, 92.7 and 87.5), ota2 81.8, 86.2, 87.0 and 78.0 deg (CM 91.3, 100.2,
+95.6 and 89.5); `settle` 72.2, 99.2, 100.5 and 64.8 ns; `startup` t_us 0 at
+every corner; `noise` (stretch) 28.6, 23.3, 29.7 and 32.8 µVrms.
 
 ## Runtime (review findings R4 and R16)
 
@@ -90,7 +81,7 @@ one that took 239 CPU-minutes for commit 83864de.
 |---|---|---|
 | `.ci/run` of 83864de, clean clone, with other work on the machine; one `dc` run hit its 20-minute time-out | 34 min 37 s | 146.6 min |
 | the same, second run, also under load; its four `settle` runs were cut short | 36 min 13 s | 169.0 min |
-| `.ci/run` of this head (see Results) | RUNTIME_WALL | RUNTIME_CPU |
+| `.ci/run` of 004331c: not measured to its end (the session stopped during its `dc` runs) | — | — |
 
 - One `dc` point (tt, +70 %) of the schematic int1 at the deck's earlier
   tolerance: 415 CPU-seconds; at reltol 2e-3 with a 40 ns maximum step
