@@ -55,13 +55,21 @@ written:
 | ss_cold, +70 % | 0.42 % | 0.979 V | 0.971 V | 11 (1649) |
 | ss_hot, -70 % | 0 % | 0.433 V | 0.236 V | 3 (158) |
 | ss_hot, 0 | 0.21 % | 0.282 V | 0.207 V | 9 (156) |
+| ss_hot, +70 % | 0 % | 0.482 V | 0.474 V | 3 (507) |
+| ff_hot, -70 % | 0.42 % | 0.456 V | 0.344 V | 32 (314) |
+| ff_hot, 0 | 0.21 % | 0.588 V | 0.357 V | 29 (323) |
+| ff_hot, +70 % | 0.21 % | 0.431 V | 0.300 V | 25 (273) |
 
 So track_tt, track and swing fail (limits 1 % of span and 0.6 V). Power at
 tt is 0.433 mW. Before the DAC switches and the drawn `int1` came in, the
 same deck at tt, +70 % (schematic `int1` of commit c39d8d2, private run
 build/lead/dc_tt) gave err_pct 0.21 %, swing_v 0.377 V, sampled swing
-0.166 V and no wrong decision. The cause of the wrong decisions in the run
-above is not found yet; decisions wrong by more than 1 V point at the
+0.166 V and no wrong decision. With the schematic `int1` of this head (new DAC
+switches, `signoff sim ... dc --corner tt --at dcin=-0.7 --schematic`, run
+build/lead/dc_sch) the tt, -70 % point gives err_pct 0 %, swing_v 0.362 V,
+sampled swing 0.217 V and one wrong decision (335 mV), against 1.04 % and
+four in the extracted run. The cause of the wrong decisions is not found
+yet; decisions wrong by more than 1 V point at the
 numerical latch flips of `doc/failures.md` as much as at the circuit.
 
 Benches on the schematic `int1` at tt, ss_cold, ss_hot and ff_hot (runs
