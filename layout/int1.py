@@ -457,6 +457,15 @@ OTA_PORTS = "vdd vss inp inn outp outn vcm ib p1 p1b p2 p2b".split()
 OTA_WIDTH, OTA_HEIGHT = 150400, 38400
 
 
+def route_and_label(c, r, t, name, ports):
+    missed = route_all(r, t, order=("vss", "vdd"))
+    if missed:
+        print(f"{name} unrouted:", missed, file=sys.stderr)
+    r.draw(c)
+    label_ports(c, r, ports)
+    return c, r, missed
+
+
 def abba(units, a, b):
     return [a, b, b, a] * (units // 4)
 
@@ -549,12 +558,7 @@ def draw_ota1(layout):
 
 def finish_ota1(layout):
     c, r, t = draw_ota1(layout)
-    missed = route_all(r, t, order=("vss", "vdd"))
-    if missed:
-        print("ota1 unrouted:", missed, file=sys.stderr)
-    r.draw(c)
-    label_ports(c, r, OTA_PORTS)
-    return c, r, missed
+    return route_and_label(c, r, t, "ota1", OTA_PORTS)
 
 
 # INT1
@@ -701,12 +705,7 @@ def finish_int1(layout, ota, ota_router):
     for k, port in enumerate(right):
         t.append(Terminal(port, [(158400, 40000 + k * 1600)], "wire3"))
 
-    missed = route_all(r, t, order=("vss", "vdd"))
-    if missed:
-        print("int1 unrouted:", missed, file=sys.stderr)
-    r.draw(c)
-    label_ports(c, r, INT1_PORTS)
-    return c, r, missed
+    return route_and_label(c, r, t, "int1", INT1_PORTS)
 
 
 def picture(gds, png):
