@@ -150,10 +150,10 @@ xsn vdda 0 un sp outn vcm vrefp vrefn rst rstn p1 p1b p1d p1db p2 p2b p2r p2rb i
 * VCM), the four summing networks with their comparators, the top's wires
 xlp vdda 0 outp vcm vcm p1 p1b p1d p1db p2 p2b p2d p2db int2_in
 xln vdda 0 outn vcm vcm p1 p1b p1d p1db p2 p2b p2d p2db int2_in
-xq0 vdda 0 up un outp outn vcm vcm vcm vcm vcm p1d p1db p2r p2rb q0p q0n qsum
-xq1 vdda 0 up un outp outn vcm vcm vcm vcm vcm p1d p1db p2r p2rb q1p q1n qsum
-xq2 vdda 0 up un outp outn vcm vcm vcm vcm vcm p1d p1db p2r p2rb q2p q2n qsum
-xq3 vdda 0 up un outp outn vcm vcm vcm vcm vcm p1d p1db p2r p2rb q3p q3n qsum
+xq0 vdda 0 up un outp outn vcm vcm vcm vcm vcm p1d p1db p1 p1b q0p q0n qsum
+xq1 vdda 0 up un outp outn vcm vcm vcm vcm vcm p1d p1db p1 p1b q1p q1n qsum
+xq2 vdda 0 up un outp outn vcm vcm vcm vcm vcm p1d p1db p1 p1b q2p q2n qsum
+xq3 vdda 0 up un outp outn vcm vcm vcm vcm vcm p1d p1db p1 p1b q3p q3n qsum
 xc0 vdda 0 q0p q0n lat crst c0 c0b cmp
 xc1 vdda 0 q1p q1n lat crst c1 c1b cmp
 xc2 vdda 0 q2n q2p lat crst c2b c2 cmp

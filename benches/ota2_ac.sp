@@ -93,10 +93,10 @@ xsn vdda 0 vcm sp outn vcm rst rstn p1 p1b p1d p1db p2 p2b p2d p2db int2_side
 
 * ---- x2's loads: the four summing networks with their comparators (input, x1
 * and taps at VCM), the top's wires
-xq0 vdda 0 vcm vcm vcm vcm outp outn vcm vcm vcm p1d p1db p2r p2rb q0p q0n qsum
-xq1 vdda 0 vcm vcm vcm vcm outp outn vcm vcm vcm p1d p1db p2r p2rb q1p q1n qsum
-xq2 vdda 0 vcm vcm vcm vcm outp outn vcm vcm vcm p1d p1db p2r p2rb q2p q2n qsum
-xq3 vdda 0 vcm vcm vcm vcm outp outn vcm vcm vcm p1d p1db p2r p2rb q3p q3n qsum
+xq0 vdda 0 vcm vcm vcm vcm outp outn vcm vcm vcm p1d p1db p1 p1b q0p q0n qsum
+xq1 vdda 0 vcm vcm vcm vcm outp outn vcm vcm vcm p1d p1db p1 p1b q1p q1n qsum
+xq2 vdda 0 vcm vcm vcm vcm outp outn vcm vcm vcm p1d p1db p1 p1b q2p q2n qsum
+xq3 vdda 0 vcm vcm vcm vcm outp outn vcm vcm vcm p1d p1db p1 p1b q3p q3n qsum
 xc0 vdda 0 q0p q0n lat crst c0 c0b cmp
 xc1 vdda 0 q1p q1n lat crst c1 c1b cmp
 xc2 vdda 0 q2n q2p lat crst c2b c2 cmp

@@ -219,10 +219,10 @@ Rrstn rstn_s rstn 50
 * ---- the quantizer
 Xlad vss vrefp vrefn t1 t2 t3 t4 t5 t6 t7 ladder
 * thresholds: ta = VCM - th/2, tb = VCM + th/2
-Xq0 vdd vss u0p u0n x0p x0n x2sp x2sn t7 t1 vcm p1d p1db p2r p2rb sp0 sn0 qsum
-Xq1 vdd vss u1p u1n x1p x1n x2sp x2sn t5 t3 vcm p1d p1db p2r p2rb sp1 sn1 qsum
-Xq2 vdd vss u2p u2n x2p x2n x2sp x2sn t3 t5 vcm p1d p1db p2r p2rb sp2 sn2 qsum
-Xq3 vdd vss u3p u3n x3p x3n x2sp x2sn t1 t7 vcm p1d p1db p2r p2rb sp3 sn3 qsum
+Xq0 vdd vss u0p u0n x0p x0n x2sp x2sn t7 t1 vcm p1d p1db p1 p1b sp0 sn0 qsum
+Xq1 vdd vss u1p u1n x1p x1n x2sp x2sn t5 t3 vcm p1d p1db p1 p1b sp1 sn1 qsum
+Xq2 vdd vss u2p u2n x2p x2n x2sp x2sn t3 t5 vcm p1d p1db p1 p1b sp2 sn2 qsum
+Xq3 vdd vss u3p u3n x3p x3n x2sp x2sn t1 t7 vcm p1d p1db p1 p1b sp3 sn3 qsum
 Xc0 vddc0 vss sp0 sn0 lat rstn c0 c0b cmp
 Xc1 vdd vss sp1 sn1 lat rstn c1 c1b cmp
 Xc2 vdd vss sn2 sp2 lat rstn c2b c2 cmp

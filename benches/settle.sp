@@ -25,10 +25,10 @@ xint1 vdd 0 inp inn x1p x1n vcm vrefp vrefn ib1 rst_n
 + a0 a0b a1 a1b a2 a2b a3 a3b b0 b0b b1 b1b b2 b2b b3 b3b int1
 xint2 vdd 0 x1p x1n x2p x2n vcm ib2 rst_n p1 p1b p1d p1db p2 p2b p2d p2db int2
 xlad 0 vrefp vrefn t1 t2 t3 t4 t5 t6 t7 ladder
-xq0 vdd 0 inp inn x1p x1n x2p x2n t7 t1 vcm p1d p1db p2r p2rb q0p q0n qsum
-xq1 vdd 0 inp inn x1p x1n x2p x2n t5 t3 vcm p1d p1db p2r p2rb q1p q1n qsum
-xq2 vdd 0 inp inn x1p x1n x2p x2n t3 t5 vcm p1d p1db p2r p2rb q2p q2n qsum
-xq3 vdd 0 inp inn x1p x1n x2p x2n t1 t7 vcm p1d p1db p2r p2rb q3p q3n qsum
+xq0 vdd 0 inp inn x1p x1n x2p x2n t7 t1 vcm p1d p1db p1 p1b q0p q0n qsum
+xq1 vdd 0 inp inn x1p x1n x2p x2n t5 t3 vcm p1d p1db p1 p1b q1p q1n qsum
+xq2 vdd 0 inp inn x1p x1n x2p x2n t3 t5 vcm p1d p1db p1 p1b q2p q2n qsum
+xq3 vdd 0 inp inn x1p x1n x2p x2n t1 t7 vcm p1d p1db p1 p1b q3p q3n qsum
 xc0 vdd 0 q0p q0n lat rst_n c0 c0b cmp
 xc1 vdd 0 q1p q1n lat rst_n c1 c1b cmp
 xc2 vdd 0 q2n q2p lat rst_n c2b c2 cmp

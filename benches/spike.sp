@@ -19,10 +19,10 @@ xint1 vdd 0 inp inn x1p x1n vcm vrefp vrefn ib1 rst_n
 + a0 a0b a1 a1b a2 a2b a3 a3b b0 b0b b1 b1b b2 b2b b3 b3b int1
 xint2 vdd 0 x1p x1n x2p x2n vcm ib2 rst_n p1 p1b p1d p1db p2 p2b p2d p2db int2
 xlad 0 vrefp vrefn t1 t2 t3 t4 t5 t6 t7 ladder
-xq0 vdd 0 inp inn x1p x1n x2p x2n t7 t1 vcm p1d p1db p2r p2rb q0p q0n qsum
-xq1 vdd 0 inp inn x1p x1n x2p x2n t5 t3 vcm p1d p1db p2r p2rb q1p q1n qsum
-xq2 vdd 0 inp inn x1p x1n x2p x2n t3 t5 vcm p1d p1db p2r p2rb q2p q2n qsum
-xq3 vdd 0 inp inn x1p x1n x2p x2n t1 t7 vcm p1d p1db p2r p2rb q3p q3n qsum
+xq0 vdd 0 inp inn x1p x1n x2p x2n t7 t1 vcm p1d p1db p1 p1b q0p q0n qsum
+xq1 vdd 0 inp inn x1p x1n x2p x2n t5 t3 vcm p1d p1db p1 p1b q1p q1n qsum
+xq2 vdd 0 inp inn x1p x1n x2p x2n t3 t5 vcm p1d p1db p1 p1b q2p q2n qsum
+xq3 vdd 0 inp inn x1p x1n x2p x2n t1 t7 vcm p1d p1db p1 p1b q3p q3n qsum
 xdrv vdd 0 s0 sel sel sel p2r a0 a0b a1 a1b a2 a2b a3 a3b b0 b0b b1 b1b b2 b2b b3 b3b p2c p2cb dacdrv
 cwx1p x1p 0 40f
 cwx1n x1n 0 40f

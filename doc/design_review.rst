@@ -24,8 +24,9 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
        on their taps, so every threshold became 0 plus offset; the ideal
        loop then used codes 0 and 4 only and x2 reached 0.77 V at ±70 %.
      - high
-     - In reset every bottom plate, the threshold caps' too, goes to VCM;
-       in evaluation they switch to u, x1, x2 and the crossed taps.
+     - Every top plate is reset to VCM on p1 while the bottom plates, the
+       threshold caps' too, track u, x1, x2 and the crossed taps; from p1d
+       they go to VCM, which moves the top plates by the weighted sum.
      - Bench ``quant``: trip point of each comparator referred to y at every
        corner; ``dc`` code histogram (codes at ±70 % are the two neighbours
        of the input, as in ``model/loop.py``).
@@ -33,8 +34,9 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
      - The comparator fired while ``qsum`` was reset on phase 2, so
        decisions near a threshold were set by the reset edge.
      - high
-     - Signal switches open on p1d, the reset p2r starts with phi2dac after
-       the decision is latched.
+     - The top plates float from p1 falling to p1 rising, so no reset edge
+       falls near the decision; lat rises about 2 ns after p1d, once the
+       bottom plates sit on VCM.
      - Bench ``quant`` on the real ``clkgen`` phases: decision time, lat and
        p2r edges printed at every corner.
    * - R3
@@ -143,11 +145,16 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
        A fix that kept the u, x1 and tap caps driven until p2r gave no wrong
        decision at ±50 mV in ``quant`` but 18 to 31 wrong decisions in 120
        cycles in ``dc`` at ss_hot and ff_hot (commit 874f9b7), so it was
-       taken back: open, listed. (2) Held latches flip in long ngspice
-       steps with no cause in the circuit (all four at once in one 0.7 ns
-       step in ``quant``; the 38.88 µs case in ``dc`` at ss_hot); ``quant``
-       puts breakpoints around each decision, ``dc`` does not yet (CPU
-       time). The spike: the Cs1 and DAC switches now have one time
+       taken back. ``qsum`` now samples on its top plates as p1 falls and
+       drives every bottom plate to VCM from p1d, and lat waits about 2 ns
+       after p1d. (2) Latches flip or decide in long ngspice steps with no
+       cause in the circuit (all four at once in one 0.7 ns step in
+       ``quant``; the 38.88 µs case in ``dc`` at ss_hot; the StrongARM's
+       whole regeneration in one 0.1 to 0.3 ns step in ``dc``, deciding
+       against 28 to 140 mV at its input); ``quant`` puts breakpoints every
+       0.2 ns around each decision, ``dc``, ``startup`` and ``sine`` every
+       0.1 ns from 2.8 to 9.8 ns after each falling clock edge. The spike
+       (runs of the earlier ``qsum``, not repeated since): the Cs1 and DAC switches now have one time
        constant (one device a reference, PMOS-led Cs1 switch); what is left
        is the net charge fed through Ci1 onto the lightly loaded output,
        about half of x1's step, the wrong way (``spike``: 0.089, 0.061,
@@ -171,7 +178,8 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
      - ``dc`` and ``startup`` at reltol 2e-3 with a 40 ns maximum step (0.63
        and about 0.4 of the CPU time), ``settle`` held 500 ns instead of
        2 µs, faults on ``startup`` and ``lvs``. Not enough: with the
-       extracted int1 a ``dc`` point costs over 9 CPU-minutes here; open,
-       listed (key ``ci_cost``).
+       extracted int1 a ``dc`` point cost over 9 CPU-minutes here, and with
+       the breakpoints over each decision, which the decisions need, over
+       17; open, listed (key ``ci_cost``).
      - ``time bash .ci/run``, user plus sys, for the head and for 83864de on
        the same machine, in the README.

@@ -6,9 +6,9 @@
 *   p2        rises only once p1d is low; p1 rises only once p2d is low:
 *             the non-overlap is a loop through the loaded output nets, so
 *             the edge order holds at every corner
-*   lat       rises ~1 ns after p1d is low (~3 ns), falls ~7 ns (RC tap q)
+*   lat       rises ~2 ns after p1d is low (~4 ns), falls ~8 ns (RC tap q)
 *   p2r       rises ~15 ns (RC tap a), falls with p2 (AND with the p2 core)
-* tt: p1d +2.1, p2 +3.1, lat 3.0..24.9, p2r 14.9 ns; 31 uA with the bench
+* tt: p1d +2.1, p2 +3.1, lat 4.3..8.3, p2r 14.9 ns; 32 uA with the bench
 * loads (mostly their C V f). The RC taps move from 11 ns (ff_hot) to
 * 19 ns (ss_hot) and 25 ns (ss_cold: cold poly is high-ohmic).
 * Complements leave through a transmission gate where the true phase leaves
@@ -152,7 +152,18 @@ XCQ rq vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XITQ rq tq vdd vss clkgen_inv wn=0.42 wp=0.84 l=0.5
 XITQ2 tq tqb vdd vss clkgen_inv wn=0.42 wp=1
 XITQ3 tqb tqs vdd vss clkgen_inv wn=0.42 wp=1
-XNL s1 tqs latn vdd vss clkgen_nor2 wn=0.42 wp=1.68
+* lat waits ~1 ns more than p2 after p1d falls: the summing networks'
+* bottom plates go from the signals to vcm as p1d falls, and their top
+* plates settle on the slower of the two vcm switch types (0.4 ns at
+* ss_cold, 40 mV differential at the start with a 0.63 V input); 1 ns after
+* p1d the comparator saw 7 mV of it. The delay is an RC of high-R poly
+* (~20 k) into a 5x5 um MIM (~55 fF), like the taps, so it grows at the slow
+* corner where the switches are slow.
+XILD1 s1 sd1 vdd vss clkgen_inv wn=0.42 wp=1
+XRLD sd1 sdr vss sky130_fd_pr__res_high_po w=0.35 l=20
+XCLD sdr vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XILD2 sdr s1l vdd vss clkgen_inv wn=0.42 wp=0.84 l=0.5
+XNL s1l tqs latn vdd vss clkgen_nor2 wn=0.42 wp=1.68
 XILP latn latx vdd vss clkgen_inv wn=0.42 wp=1
 XILF latx lat vdd vss clkgen_inv wn=1 wp=2.5
 

@@ -31,10 +31,10 @@ xint2 vdd vss x1p x1n x2p x2n vcm ib2 rst_n p1 p1b p1d p1db p2 p2b p2d p2db int2
 * Comparator k compares y with th_k; its summing network takes the crossed
 * taps ta = VCM - th_k/2, tb = VCM + th_k/2 (t1 = VCM - 0.3375 ... t7 = VCM + 0.3375).
 xlad vss vrefp vrefn t1 t2 t3 t4 t5 t6 t7 ladder
-xq0 vdd vss inp inn x1p x1n x2p x2n t7 t1 vcm p1d p1db p2r p2rb q0p q0n qsum
-xq1 vdd vss inp inn x1p x1n x2p x2n t5 t3 vcm p1d p1db p2r p2rb q1p q1n qsum
-xq2 vdd vss inp inn x1p x1n x2p x2n t3 t5 vcm p1d p1db p2r p2rb q2p q2n qsum
-xq3 vdd vss inp inn x1p x1n x2p x2n t1 t7 vcm p1d p1db p2r p2rb q3p q3n qsum
+xq0 vdd vss inp inn x1p x1n x2p x2n t7 t1 vcm p1d p1db p1 p1b q0p q0n qsum
+xq1 vdd vss inp inn x1p x1n x2p x2n t5 t3 vcm p1d p1db p1 p1b q1p q1n qsum
+xq2 vdd vss inp inn x1p x1n x2p x2n t3 t5 vcm p1d p1db p1 p1b q2p q2n qsum
+xq3 vdd vss inp inn x1p x1n x2p x2n t1 t7 vcm p1d p1db p1 p1b q3p q3n qsum
 * c0, c1 (thresholds -0.675, -0.225) as drawn: reset presets them high.
 * c2, c3 (+0.225, +0.675) with inputs and outputs swapped: reset gives them low.
 * So RST_N gives c = 0011, code 2.

@@ -266,6 +266,9 @@ class Router:
         self.paths = []            # (net, [(layer, i, j)...])
         self.vias2 = []            # (net, x, y)
         self.used = {}             # nodes with metal: (layer, i, j) -> net
+        self.keepout = None        # (i1, j1, i2, j2, nets): these nets may not enter the box
+        self.quiet, self.noisy = set(), set()   # a noisy net never runs beside or over a quiet one
+        self.novia = set()         # (i, j) where a via3 pad would leave a notch against a wide strap
 
     def node(self, x, y):
         return (x - self.x1) // GRID, (y - self.y1) // GRID
@@ -273,8 +276,10 @@ class Router:
     def xy(self, i, j):
         return self.x1 + i * GRID, self.y1 + j * GRID
 
-    def block(self, layer, x1, y1, x2, y2, net=None, margin=500):
-        """Nodes whose wire (0.4 um) would come within margin of the box."""
+    def block(self, layer, x1, y1, x2, y2, net=None, margin=500, novia=False):
+        """Nodes whose wire (0.4 um) would come within margin of the box;
+        with novia, no via3 where its 0.5 um pad would stick out of the box
+        and no wire of any net beside it."""
         reach = margin + WIRE // 2
         layer = {"met3": 0, "met4": 1}[layer]
         for i in range(max(0, (x1 - reach - self.x1) // GRID), min(self.nx, (x2 + reach - self.x1) // GRID + 2)):
@@ -282,6 +287,11 @@ class Router:
                 x, y = self.xy(i, j)
                 if x1 - reach < x < x2 + reach and y1 - reach < y < y2 + reach:
                     key = (layer, i, j)
+                    if novia and not (x1 <= x - 250 and x + 250 <= x2 and y1 <= y - 250 and y + 250 <= y2):
+                        self.novia.add((i, j))
+                        if not (x1 <= x - 200 and x + 200 <= x2):
+                            self.blocked.add(key)     # its own net too beside it: a notch against the strap
+                            continue
                     if net is None:
                         self.blocked.add(key)
                     elif self.owner.get(key, net) != net:
@@ -301,6 +311,15 @@ class Router:
                     self.owner[key] = t.net
 
     def free(self, key, net):
+        if self.keepout:
+            i1, j1, i2, j2, nets = self.keepout
+            if i1 <= key[1] <= i2 and j1 <= key[2] <= j2 and net in nets:
+                return False
+        if net in self.noisy:
+            layer, i, j = key
+            for near in ((layer, i + 1, j), (layer, i - 1, j), (layer, i, j + 1), (layer, i, j - 1), (1 - layer, i, j)):
+                if self.used.get(near) in self.quiet:
+                    return False
         return key not in self.blocked and self.owner.get(key, net) == net
 
     def route(self, net, terminals):
@@ -391,7 +410,7 @@ class Router:
                 _, ni, nj = nxt
                 if not (0 <= ni < self.nx and 0 <= nj < self.ny) or not self.free(nxt, net):
                     continue
-                if nxt[0] != layer and not self.free((layer, i, j), net):
+                if nxt[0] != layer and (not self.free((layer, i, j), net) or (i, j) in self.novia):
                     continue
                 ng = g + step
                 if ng < cost.get(nxt, 1e18):
@@ -458,7 +477,7 @@ OTA_WIDTH, OTA_HEIGHT = 150400, 38400
 
 
 def route_and_label(c, r, t, name, ports):
-    missed = route_all(r, t, order=("vss", "vdd"))
+    missed = route_all(r, t, order=("vss", "vdd", *sorted(r.quiet)))
     if missed:
         print(f"{name} unrouted:", missed, file=sys.stderr)
     r.draw(c)
@@ -603,7 +622,7 @@ def draw_array(c, r, t):
             net = COLUMNS[col - 1]
             sx1, sx2 = x + 9600, x + 13100
             c.box("met4", sx1, EXIT[0] - 400, sx2, AY + 4 * PITCH_Y + UNIT - 200)
-            r.block("met4", sx1, EXIT[0] - 400, sx2, AY + 4 * PITCH_Y + UNIT - 200, net=net, margin=500)
+            r.block("met4", sx1, EXIT[0] - 400, sx2, AY + 4 * PITCH_Y + UNIT - 200, net=net, margin=500, novia=True)
             t.append(Terminal(net, [(sx, y) for sx in range(x + 10400, x + 12800 + 1, GRID) for y in EXIT], "wire4"))
 
 
@@ -677,6 +696,17 @@ def finish_int1(layout, ota, ota_router):
             exported.setdefault((name, key[0]), []).append(r.xy(moved[1], moved[2]))
     for (name, layer), nodes in exported.items():
         t.append(Terminal(name, nodes, "wire3" if layer == 0 else "wire4"))
+    # The DAC lines and the switch clocks stay off ota1: routed over its bias
+    # and CMFB nets they coupled 2..9 fF into them in the extracted netlist
+    # (ib, the CMFB reference), a kick on every DAC edge.
+    i1, j1 = r.node(0, 0)
+    i2, j2 = r.node(OTA_AT + OTA_WIDTH + 800, OTA_HEIGHT + 800)
+    dac = {f"{x}{k}{b}" for x in "ab" for k in range(4) for b in ("", "b")}
+    r.keepout = (i1, j1, i2, j2, dac | {"p1d", "p1db", "p2c", "p2cb"})
+    # Nor do they, or ota1's clocks, run beside the integrator's inputs and
+    # top plates, its bias or references: p1d beside sp coupled 17 fF.
+    r.quiet = {"sp", "sn", "tp", "tn", "ib", "vcm", "vrefp", "vrefn"} | {n for n in r.owner.values() if n.startswith("ota1/")}
+    r.noisy = dac | {"p1d", "p1db", "p2c", "p2cb", "p1", "p1b", "p2", "p2b", "rstn"}
 
     draw_array(c, r, t)
 

@@ -35,49 +35,69 @@ so NTF = (1 - z^-1)^2 and STF = 1.
 
 ## Results
 
-The head does not pass its sign-off. In the `.ci/run` of commit `004331c`
-on a clean clone (2026-12-23), `signoff/int1.toml` ended **SIGNOFF PASS**:
-DRC clean in KLayout and Magic, LVS matched for `int1` and `ota1`, planted
-fault 3 caught, and `int1_settle` on the extracted `int1` alone 92.7, 113.3,
-114.7 and 89.3 ns at tt, ss_cold, ss_hot and ff_hot (the same figures as
-`signoff sim signoff/int1.toml settle --corner tt,ss_cold,ss_hot,ff_hot`).
-In the same run the whole modulator, with `int1` extracted, misses rows that
-the first landing met. The `dc` points that had finished when this was
-written:
+The head does not pass its sign-off: the whole modulator misses rows
+`track_tt`, `track` and `swing`, listed with their figures in
+`signoff/pending`. Figures below are from `signoff run
+signoff/ullshaper.toml` and `signoff run signoff/int1.toml` on this head's
+working tree before its commit (2026-12-23/24, this machine; logs were under
+build/signoff/), which the `.ci/run` of the commit repeats.
+
+`signoff/int1.toml` ended **SIGNOFF PASS**: DRC clean in KLayout and Magic,
+LVS matched for `int1` and `ota1`, planted fault 3 caught, and `int1_settle`
+on the extracted `int1` alone 89.7, 110.7, 112.2 and 86.0 ns at tt, ss_cold,
+ss_hot and ff_hot (limit 160 ns).
+
+The whole modulator with `int1` extracted, `dc` (120 cycles after 24):
 
 | corner, input | err_pct | swing_v | sampled swing | wrong decisions (worst, mV) |
 |---|---|---|---|---|
-| tt, -70 % | 1.04 % | 0.356 V | 0.184 V | 4 (103) |
-| tt, 0 | 0 % | 0.329 V | 0.221 V | 10 (118) |
-| tt, +70 % | 0.21 % | 0.433 V | 0.396 V | 3 (624) |
-| ss_cold, -70 % | 0.83 % | 1.629 V | 1.604 V | 9 (1635) |
-| ss_cold, 0 | 0.42 % | 0.266 V | 0.253 V | 21 (271) |
-| ss_cold, +70 % | 0.42 % | 0.979 V | 0.971 V | 11 (1649) |
-| ss_hot, -70 % | 0 % | 0.433 V | 0.236 V | 3 (158) |
-| ss_hot, 0 | 0.21 % | 0.282 V | 0.207 V | 9 (156) |
-| ss_hot, +70 % | 0 % | 0.482 V | 0.474 V | 3 (507) |
-| ff_hot, -70 % | 0.42 % | 0.456 V | 0.344 V | 32 (314) |
-| ff_hot, 0 | 0.21 % | 0.588 V | 0.357 V | 29 (323) |
-| ff_hot, +70 % | 0.21 % | 0.431 V | 0.300 V | 25 (273) |
+| tt, -70 % | 0.21 % | 0.309 V | 0.219 V | 0 (4) |
+| tt, 0 | 0.21 % | 0.303 V | 0.216 V | 0 (2) |
+| tt, +70 % | 2.08 % | 0.348 V | 0.221 V | 0 (6) |
+| ss_cold, -70 % | 0.21 % | 0.509 V | 0.509 V | 1 (1158) |
+| ss_cold, 0 | 1.04 % | 0.519 V | 0.326 V | 6 (839) |
+| ss_cold, +70 % | 2.08 % | 0.969 V | 0.954 V | 6 (3088) |
+| ss_hot, -70 % | 0.62 % | 0.332 V | 0.183 V | 0 (9) |
+| ss_hot, 0 | 0.42 % | 0.300 V | 0.213 V | 0 (10) |
+| ss_hot, +70 % | 0.42 % | 0.474 V | 0.413 V | 1 (399) |
+| ff_hot, -70 % | 1.04 % | 0.371 V | 0.201 V | 0 (12) |
+| ff_hot, 0 | 1.04 % | 0.333 V | 0.216 V | 0 (17) |
+| ff_hot, +70 % | 0.62 % | 0.372 V | 0.197 V | 0 (13) |
 
-So track_tt, track and swing fail (limits 1 % of span and 0.6 V). Power at
-tt is 0.433 mW. Before the DAC switches and the drawn `int1` came in, the
-same deck at tt, +70 % (schematic `int1` of commit c39d8d2, private run
-build/lead/dc_tt) gave err_pct 0.21 %, swing_v 0.377 V, sampled swing
-0.166 V and no wrong decision. With the schematic `int1` of this head (new DAC
-switches, `signoff sim ... dc --corner tt --at dcin=-0.7 --schematic`, run
-build/lead/dc_sch) the tt, -70 % point gives err_pct 0 %, swing_v 0.362 V,
-sampled swing 0.217 V and one wrong decision (335 mV), against 1.04 % and
-four in the extracted run. The cause of the wrong decisions is not found
-yet; decisions wrong by more than 1 V point at the
-numerical latch flips of `doc/failures.md` as much as at the circuit.
+Mean code against the ideal one, in codes over the 120 cycles: tt +1, -1,
+-10; ss_cold -1, -5, -10; ss_hot -3, -2, -2; ff_hot -5, -5, -3 (at
+-70 %, 0, +70 %). So track_tt and track fail (limit 1 % of span, one code in
+120 is 0.21 %): the codes run low, by up to 10 at +70 %, at corners where no
+decision is wrong, so the cause is in the loop's charge, not in the
+quantizer; it is not found yet. Candidates read from the extracted netlist:
+couplings from clock and DAC lines onto one side of the integrator's input
+only (a3b to sn 4.5 fF, p1db to sn 2.2 fF, nothing alike on sp). At ss_cold
+the decisions are still wrong in 1 to 6 cycles in 120, by up to 3.1 V in y,
+with thermometer codes out of order (such as 1101), and x2 reaches 0.97 V at
++70 %, so swing fails there; at the other corners no decision is wrong by
+more than 50 mV except one at ss_hot, +70 % (399 mV).
 
-Benches on the schematic `int1` at tt, ss_cold, ss_hot and ff_hot (runs
-under build/benches, before the layout keys): ota1 gain 69.0, 68.1, 65.5 and
-69.2 dB; worse-phase margins ota1 74.9, 75.9, 79.1 and 71.5 deg (CM 88.3,
-94.5, 92.7 and 87.5), ota2 81.8, 86.2, 87.0 and 78.0 deg (CM 91.3, 100.2,
-95.6 and 89.5); `settle` 72.2, 99.2, 100.5 and 64.8 ns; `startup` t_us 0 at
-every corner; `noise` (stretch) 28.6, 23.3, 29.7 and 32.8 µVrms.
+Rows `track_mc` and `swing_mc` (`dc` at -70 % and +70 % on 2 fixed-seed
+mismatch draws at tt): err_pct 5.00 and 2.92 % at -70 %, 5.42 and 2.08 %
+at +70 %, the codes pulled toward mid-scale; swing 0.222, 0.367, 0.348 and
+0.337 V; 3, 2, 6 and 0 wrong decisions (54 to 90 mV). So swing_mc holds and
+track_mc fails.
+
+Other rows at tt, ss_cold, ss_hot and ff_hot in the same run: ota1 gain
+69.0, 67.9, 65.4 and 69.3 dB, worse phase margin 76.7, 76.2, 81.2 and 72.7
+deg; ota2 gain 65.6, 65.6, 62.3 and 65.1 dB, margin 85.1, 86.2, 90.5 and
+80.7 deg; `settle` (extracted `int1`, with the top's wire loads on x1 and x2) 77.9, 107.1,
+104.7 and 70.6 ns, but at ff_hot the step is 0.488 V, outside the
+0.49 to 0.51 V the bench demands, so that run counts as no value; `startup` t_us 0 and x1's common mode 16.2, 15.3, 17.3
+and 19.0 mV off VCM at the end (limit 25 mV), but the ss_hot run printed
+the Icarus shim's "time reversal" error at 5.89 µs (ngspice went on to the
+end), and signoff takes no value from a run that printed an error; power at
+tt 0.434 mW; `noise` (stretch row, limit 25 µVrms) 28.4, 23.6, 29.9 and
+32.3 µVrms. Faults: the DWA pointer fault fails `logic_bench`; with
+VCM and the bias reference swapped on ota1's CMFB refresh caps, `startup`
+fails at every corner (t_us 21, x1's common mode 280 to 473 mV off), but
+signoff cannot count the catch while the run without the fault gives no
+value at ss_hot, so that fault is listed too.
 
 ## Runtime (review findings R4 and R16)
 
@@ -90,14 +110,19 @@ one that took 239 CPU-minutes for commit 83864de.
 | `.ci/run` of 83864de, clean clone, with other work on the machine; one `dc` run hit its 20-minute time-out | 34 min 37 s | 146.6 min |
 | the same, second run, also under load; its four `settle` runs were cut short | 36 min 13 s | 169.0 min |
 | `.ci/run` of 004331c: not measured to its end (the session stopped during its `dc` runs) | — | — |
+| `signoff run signoff/ullshaper.toml` of this head before its commit, machine otherwise idle (spec 78 min, faults 11 min) | 89 min 12 s | 540.5 min |
 
 - One `dc` point (tt, +70 %) of the schematic int1 at the deck's earlier
   tolerance: 415 CPU-seconds; at reltol 2e-3 with a 40 ns maximum step
   263 CPU-seconds (private runs under build/lead/tol).
 - With the extracted int1 every `dc` point costs about twice that (over
-  9 CPU-minutes in the CI run of this head), which the budget does not
-  absorb: the 150 CPU-minute budget is not met (see `signoff/pending`, key
-  `ci_cost`).
+  9 CPU-minutes in the CI run of 004331c), and the breakpoints every 0.1 ns
+  over each decision add about 80 % (7.3 against 4.1 minutes for 64 cycles
+  at ss_hot, private runs build/priv11 and priv9): with 8 runs at once
+  each `dc` point took about 30 minutes of wall time and over 17 CPU-minutes
+  in the run above. The 150 CPU-minute budget is not met (see
+  `signoff/pending`, key `ci_cost`); the `dc` and `startup` time-outs are
+  60 and 40 minutes.
 - `startup` 141 to 152 CPU-seconds a run, `settle` 45 to 49, the AC benches
   40 to 67, `noise` 19 to 25 (schematic int1, runs under build/benches).
 
@@ -113,7 +138,7 @@ with junction areas; sizes are explained beside the devices. `int1`, with
 | `ota1` | NMOS-input (lvt) folded cascode, fully differential, switched-capacitor CMFB; about 186 µA |
 | `int1` | first integrator: `ota1`, Cs1 = 4 Cu, 4 DAC units Cu, Ci1 = 8 Cu per side (Cu = 375 fF cap_mim_m3_1), bottom-plate sampling, reset across Ci1; each DAC unit reaches VREFP through a PMOS and VREFN through an NMOS, sized with the PMOS-led Cs1 switch for one time constant |
 | `ota2`, `int2` | the same OTA at a quarter of the current; Cs2 = Ci2 = 250 fF |
-| `qsum` | one comparator's passive summing network, Cq x (1, 4, 2, 1), Cq = 25 fF, bottom plates sampled on p1d, reset to VCM on p2r |
+| `qsum` | one comparator's passive summing network, Cq x (1, 4, 2, 1), Cq = 25 fF; top plates reset to VCM on p1 and sampled as it falls, bottom plates on u, x1, x2 and the taps until p1d falls and on VCM after, so the comparator decides on driven caps |
 | `cmp` | StrongARM comparator and NAND SR latch, preset to code 2 by RST_N |
 | `ladder` | res_high_po ladder, 8 equal segments from VREFP to VREFN |
 | `bias` | IBIAS (10 µA in) mirrored to the two OTAs' references |
@@ -127,10 +152,13 @@ units from the pointer on and moves the pointer by n on each rising lclk
 sel = 0011 and DOUT = 2 while in reset. `rtl/dwa_cosim.sv` wraps it for
 ngspice's d_cosim with Icarus (one input and one output vector).
 
-The layout of `int1` (159 x 159 µm): `ota1` along the top, its input pair
-(32 fingers a side) and output sinks in ABBA order between dummies; the
-switches in one row below it; the 32 units of Cs1, DAC and Ci1 in a 10 x 6
-array with a ring of dummy units, both sides from one pattern. The picture
+The layout of `int1` (159 x 159 µm): `ota1` along the bottom, its input
+pair (32 fingers a side) and output sinks in ABBA order between dummies;
+the switches in one row above it; the 32 units of Cs1, DAC and Ci1 in a
+10 x 6 array with a ring of dummy units at the top, both sides from one
+pattern. A maze router on met3 and met4 joins them; it keeps the DAC lines
+and the switch clocks off `ota1` and never runs them beside or over the
+integrator's inputs, top plates, bias or references. The picture
 `doc/int1_layout.png` is written by `layout/int1.py` (`$PYTHON_EXE
 layout/int1.py build/layout/int1.gds doc/int1_layout.png`).
 
@@ -161,16 +189,19 @@ that everything that failed stands in `signoff/pending`.
 
 ## Design notes: where the build departs from the plan, and why
 
-- **Comparator strobe.** lat is high from about 3 ns to about 8 ns after
+- **Comparator strobe.** lat is high from about 4 ns to about 8 ns after
   phase 1 falls (tt), not to 25 ns: a latched StrongARM left high through the
   quiet part of phase 2 flipped in ngspice's large time steps. The decision is
-  held by the static SR latch.
-- **Quantizer decisions (open).** The summing caps float on the comparator
-  inputs from p1d falling until the decision, and the opening switches'
-  level-dependent charge and the kickback move decisions by up to about
-  100 mV in y (bench `quant`). Keeping the u, x1 and tap caps driven until
-  p2r cured it in `quant` but made the whole circuit decide wrongly at
-  ss_hot and ff_hot, so the cell is as before; see `doc/failures.md`.
+  held by the static SR latch. lat rises about 2 ns after p1d, so that the
+  summing networks' bottom plates have settled on VCM.
+- **Quantizer: top-plate sampling.** The plan samples y on the summing
+  caps' bottom plates on p1d; that left the top plates floating with a few
+  fF from p1d to the decision, and the switches' level-dependent charge and
+  the kickback moved decisions by up to about 100 mV in y. `qsum` now
+  samples on its top plates as p1 falls and drives every bottom plate to
+  VCM from p1d, so the comparator decides on 200 fF of driven capacitance
+  and the switch charge at the sampling instant is common mode; see
+  `doc/failures.md`.
 - **Input and DAC charge together.** int1's Cs1 bottom plates go to VCM on
   p2c, a dacdrv leg with the DAC legs' delay, and each DAC unit has one
   device a reference, so the charges arrive with one time constant. The net
@@ -185,7 +216,10 @@ that everything that failed stands in `signoff/pending`.
 - **Time steps.** `dc` and `startup` run at reltol 2e-3 with a 40 ns maximum
   step (a third to a half less CPU time at the same figures); looser
   settings let held latches flip numerically. `quant` puts breakpoints every
-  0.2 ns around each decision for the same reason.
+  0.2 ns around each decision, and `dc`, `startup` and `sine` every 0.1 ns
+  from 2.8 to 9.8 ns after each falling clock edge: without them ngspice
+  took the StrongARM's regeneration in one step and the step's error, not
+  the input, chose the decision.
 - Every failure met, with its cause and fix: `doc/failures.md`. Each
   design-review finding, its severity, fix and the test or run that covers
   it: `doc/design_review.rst`.
@@ -201,4 +235,4 @@ that everything that failed stands in `signoff/pending`.
 | `model/` | the ideal loop of the architecture (`loop.py`) and the DWA pointer (`dwa.py`); the model of errors and noise is not built yet |
 | `signoff/` | `ullshaper.toml` (kind models), `int1.toml` (kind analog), the locked limits copies, `pending` |
 | `tests/` | pytest, the Icarus bench of the logic (`tests/rtl/`), `faults/*.patch` |
-| `doc/` | `design_review.rst`, `failures.md`, `crossings.md`, `int1_layout.png` |
+| `doc/` | `design_review.rst`, `failures.md`, `int1_layout.png` |

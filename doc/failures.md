@@ -220,6 +220,29 @@ the fix. Newest last.
 - Fix: the top level takes ota1's whole occupancy map; nets that fail to
   route are routed first on the next try (up to six).
 
+## int1 layout: DAC lines and clocks over ota1
+- Failed: `startup` at tt on the extracted `int1` of commit 51631f1: x1's
+  common mode 18 to 27 mV off VCM (limit 25 mV), t_us 20.39 against 20;
+  the schematic `int1` stays within 10 mV. The run also printed the Icarus
+  shim's time reversal once.
+- Cause: the maze router took DAC lines and switch clocks across ota1 and
+  beside the integrator's quiet nets. Couplings in the extracted netlist
+  (`signoff extract`): b3 to ib 9.3 fF, b2 to ib 7.9 fF, a1b to the CMFB
+  reference vbref 2.4 fF, b0 to inn 8.9 fF, p1d to vrefn 10.1 fF; each DAC
+  edge kicked ota1's bias and CMFB reference.
+- Fix: the DAC lines and p1d, p1db, p2c, p2cb may not enter ota1's area, and
+  no DAC line or clock may take a grid node beside or over sp, sn, tp, tn,
+  ib, vcm, vrefp or vrefn (those nets are routed first). A first try
+  without the second rule put p1d beside sp (17 fF); a via3 next to an
+  array strap then left a met4 notch (DRC), so no via3 and no wire of any
+  net sits in the ring beside a strap. After: b3 to ib, a1b to vbref and
+  p1d to vrefn under 0.1 fF; the largest clock or DAC coupling to a quiet
+  net is rstn to bp, 6.3 fF. `startup` at tt (run build/st_tt of this
+  layout): x1's common mode 15.5 to 19.0 mV off, t_us 0, no time reversal.
+  `signoff run signoff/int1.toml`: DRC and LVS clean, fault 3 caught,
+  `int1_settle` 89.7, 110.7, 112.2 and 86.0 ns at tt, ss_cold, ss_hot and
+  ff_hot.
+
 ## qsum: summing caps floating while the comparator decided
 - Failed: `quant` in the loop's ±70 % arrangement at tt put the trip points
   of comparators 1 and 2 92 mV off, with 6 wrong decisions at ±50 mV at every
@@ -234,8 +257,26 @@ the fix. Newest last.
   decision at ±50 mV. In the whole circuit (`dc` in the sign-off run of
   commit 874f9b7) it decided wrongly 18 to 31 times in 120 cycles at ss_hot
   and ff_hot, with swing_v 0.61 to 1.51 V.
-- Status: reverted to the cell sampled on p1d; open, listed in
-  `signoff/pending` (key `quantizer`).
+- Status: reverted to the cell sampled on p1d (commit 004331c).
+- Tried next (the cell now): top-plate sampling. The top plates are reset
+  to VCM on p1 and float from its fall; the bottom plates track u, x1, x2
+  and the taps until p1d falls and then go to VCM through wide switches, so
+  the comparator decides on 200 fF of driven capacitance. With lat where it
+  was, `quant` at ss_cold put thresholds 1 and 2 130 mV off: the bottom
+  plates were still settling on VCM (0.4 ns, 40 mV at the start) when lat
+  rose, so lat now rises about 2 ns after p1d (clkgen). `quant`
+  (schematic, run build/q2, at tt, ss_cold, ss_hot, ff_hot): worst threshold error 3.2,
+  3.3, 2.8 and 6.5 mV in y, no wrong decision at ±10 and ±50 mV; at ff_hot
+  8 of the memory steps at ±4 mV kept the last decision. In the whole
+  circuit the first `dc` runs decided wrongly in 21 to 33 cycles in 120 at
+  tt, ss_cold and ss_hot and in 5 at ff_hot; that was the time step, not
+  the cell (entry "Whole-circuit benches: decisions settled by the time
+  step").
+- Status: with the breakpoints of the next entry, no decision is wrong by
+  more than 50 mV at tt and ff_hot, one at ss_hot (+70 %), and 1 to 6 at
+  ss_cold (thermometer codes out of order, up to 3.1 V against y), in the
+  sign-off run recorded in the README; ss_cold is open, listed with rows
+  `track` and `swing`.
 
 ## Benches: held latches flipped by long time steps
 - Failed: `quant` with free time steps at tt: all four latches changed state
@@ -243,11 +284,47 @@ the fix. Newest last.
   decision flipped at 38.88 us while lat fell (144 mV against y).
 - Cause: ngspice's Newton solution jumping to the latch's other stable state
   within a long step, with trapezoidal and Gear integration alike.
-- Fix: `quant` puts breakpoints every 0.2 ns around each decision. `dc` keeps
-  its 40 ns maximum step for CPU time; a flip there shows as a wrong decision
-  and is listed with its cause.
+- Fix: `quant` puts breakpoints every 0.2 ns around each decision. `dc` kept
+  its 40 ns maximum step for CPU time at first; a flip there showed as a
+  wrong decision and was listed with its cause.
+
+## Whole-circuit benches: decisions settled by the time step
+- Failed: `dc` at tt, -70 %, with the top-plate summing network below: 31
+  wrong decisions in 120 cycles, y down to -4 V. At ff_hot the same 40
+  cycles gave 0, 7 or 0 wrong decisions with no breakpoints, with
+  breakpoints every 0.5 ns from 1 to 15 ns after the clock fell, and with
+  them from 3 to 8.5 ns only; at ss_hot 16, 16 and 6 (private runs
+  build/priv4 to priv9, 64 cycles each).
+- Cause: numerical. ngspice took lat's edge and the StrongARM's whole
+  regeneration in one step of 0.1 to 0.3 ns (tt: 1.58 to 1.83 ns after p1d
+  fell, with 140 mV at the comparator's input; ss_hot: 2.95 to 3.07 ns with
+  28 mV), and the latch settled on the side the step's error chose: at tt
+  each comparator decided the opposite of its last decision, whatever the
+  input.
+- Fix: `dc`, `startup` and `sine` put a breakpoint every 0.1 ns from 2.8 to
+  9.8 ns after each falling clock edge (lat rises 3.3 ns after it at ff_hot,
+  4.9 ns at tt, 7.0 ns at ss_hot). The same 40 cycles then decide as their
+  inputs: no wrong decision at ss_hot (worst 17 mV against y) and at tt
+  (15 mV), runs build/priv11 and priv12. Cost: about 80 % more CPU time a
+  run (7.3 against 4.1 minutes for 64 cycles at ss_hot, runs build/priv11
+  and priv9).
 
 ## quant: 36 times slower with KLU
 - Failed: the rewritten `quant` needed 30 Newton iterations a time point.
 - Cause: KLU on this small deck.
 - Fix: the bench runs with the default solver.
+
+## Whole circuit: codes low by up to 10 in 120 cycles
+- Failed: in the sign-off run recorded in the README (top-plate summing
+  network, breakpoints over each decision, extracted `int1` with the routing
+  rules above), `dc` at tt, +70 %, averaged code 3.317 against 3.400 (10
+  codes low in 120, err_pct 2.08 %) with no decision wrong by more than
+  6 mV; at ff_hot 5 codes low at -70 % and at 0. On 2 mismatch draws at tt
+  the codes pull toward mid-scale by 10 to 26 codes (err_pct up to 5.4 %).
+- Cause: not found. With no wrong decision the error is in the charge that
+  the loop integrates, not in the quantizer. Read from the extracted
+  netlist, not simulated apart: a3b couples 4.5 fF and p1db 2.2 fF onto sn
+  with nothing alike on sp.
+- Status: open, listed in `signoff/pending` (rows track_tt, track and
+  track_mc).
+
