@@ -15,7 +15,7 @@
 * with Ctot = 8 Cq = 200 fF and Cp the top-plate load (comparator gate,
 * reset switch, wire, about 10 fF): a common gain of about 0.95 that scales
 * the thresholds with the signal, so it moves no trip point. The comparator
-* decides (lat, about 1 ns after p1d) while every bottom plate is held at
+* decides (lat, about 2 ns after p1d) while every bottom plate is held at
 * vcm, so the top plates sit on 200 fF of driven capacitance: the charge
 * of the signal switches as they open goes into vcm, and the comparator's
 * kickback moves its inputs a tenth of what it would on a floating network.
@@ -37,9 +37,10 @@
 * Regular 1.8 V devices leave a gap around VCM at ss, 1.62 V, -40 C (both
 * Vgs ~0.72 V, under threshold). The vcm switches of the bottom plates
 * (on while p1d is low) are wider, nfet 2/0.15 + pfet 4/0.35, about
-* 0.9 kohm at ss_cold: the 100 fF of the x1 weight settles in 0.1 ns, so
-* the top plates are final well before lat rises 1 ns after p1d; their
-* charge goes into vcm or onto a tracked bottom plate, never into the sample.
+* 0.9 kohm at ss_cold, where the top plates still settle with about 0.4 ns
+* (40 mV differential at the start with a 0.63 V input; 7 mV left 1 ns after
+* p1d in quant), so lat rises about 2 ns after p1d (clkgen); their charge
+* goes into vcm or onto a tracked bottom plate, never into the sample.
 * TG junctions: nf=1, ad=as=0.29*w, pd=ps=2*(w+0.29).
 
 .subckt qsum vdd vss up un x1p x1n x2p x2n ta tb vcm p1d p1db p1 p1b outp outn

@@ -111,6 +111,7 @@ one that took 239 CPU-minutes for commit 83864de.
 | the same, second run, also under load; its four `settle` runs were cut short | 36 min 13 s | 169.0 min |
 | `.ci/run` of 004331c: not measured to its end (the session stopped during its `dc` runs) | — | — |
 | `signoff run signoff/ullshaper.toml` of this head before its commit, machine otherwise idle (spec 78 min, faults 11 min) | 89 min 12 s | 540.5 min |
+| `.ci/run` of commit 21f98c7, clean clone, empty HOME, machine otherwise idle: int1 SIGNOFF PASS, ullshaper SIGNOFF OPEN, exit 0 | 82 min 26 s | 537.4 min |
 
 - One `dc` point (tt, +70 %) of the schematic int1 at the deck's earlier
   tolerance: 415 CPU-seconds; at reltol 2e-3 with a 40 ns maximum step
