@@ -705,7 +705,8 @@ def finish_int1(layout, ota, ota_router):
     r.keepout = (i1, j1, i2, j2, dac | {"p1d", "p1db", "p2c", "p2cb"})
     # Nor do they, or ota1's clocks, run beside the integrator's inputs and
     # top plates, its bias or references: p1d beside sp coupled 17 fF.
-    r.quiet = {"sp", "sn", "tp", "tn", "ib", "vcm", "vrefp", "vrefn"} | {n for n in r.owner.values() if n.startswith("ota1/")}
+    # (ota1's inner wires are never in r.used, so only these routed nets count.)
+    r.quiet = {"sp", "sn", "tp", "tn", "ib", "vcm", "vrefp", "vrefn"}
     r.noisy = dac | {"p1d", "p1db", "p2c", "p2cb", "p1", "p1b", "p2", "p2b", "rstn"}
 
     draw_array(c, r, t)
