@@ -11,6 +11,10 @@
 * decisions: y = u + 4 x1 + 2 x2 sampled as p1d falls against each
 * comparator's decision, wrong_decisions (cycles in which a comparator
 * decided against y by more than 50 mV) and the sampled swings.
+* latch_upsets counts the cycles whose DOUT differs from the number of
+* comparators high 100 ns after the decision before: a comparator latch that
+* turned between its decision and the logic's lclk, which leaves DOUT and the
+* DWA pointer apart from the count that the DAC applied.
 .param dcin=0.7
 .param per=390.625n
 .param t0=10n
@@ -121,6 +125,8 @@ let th[1] = -0.225
 let th[2] = 0.225
 let th[3] = 0.675
 let nwrong = 0
+let nupset = 0
+let ncprev = -1
 let decision_error_mv = 0
 let x1s = 0
 let x2s = 0
@@ -189,6 +195,11 @@ while k lt 120
     let j = j + 1
   end
   let nwrong = nwrong + bad
+  * DOUT of cycle k is the logic's count of decision k - 1
+  if (ncprev ge 0) and (n ne ncprev)
+    let nupset = nupset + 1
+  end
+  let ncprev = (dec[0] gt 0.5) + (dec[1] gt 0.5) + (dec[2] gt 0.5) + (dec[3] gt 0.5)
   let k = k + 1
 end
 let mean_code = nsum / 120
@@ -201,11 +212,12 @@ if nbad gt 0
 end
 print mean_code ideal_code err_pct swing_v swing1 swing2 power_mw iref_ua
 let wrong_decisions = nwrong
+let latch_upsets = nupset
 let swing_sampled_v = max(x1s, x2s)
 let x1_sampled_v = x1s
 let x2_sampled_v = x2s
 print codes_seen use_spread nbad
-print wrong_decisions decision_error_mv swing_sampled_v x1_sampled_v x2_sampled_v
+print wrong_decisions latch_upsets decision_error_mv swing_sampled_v x1_sampled_v x2_sampled_v
 let code0 = hist[0]
 let code1 = hist[1]
 let code2 = hist[2]

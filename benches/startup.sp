@@ -13,6 +13,8 @@
 * its ideal by more than 2 % of span, never settled and prints its length
 * after the ramp.
 .param per=390.625n
+* the clock's first rising edge
+.param t0=10n
 .param tramp=10u
 .param tend=31u
 .param dcin=0.5
@@ -25,26 +27,10 @@ vvdd vdds 0 pwl(0 0 {tramp} {vdd})
 rvdd vdds vdd 0.5
 cvdd vdd 0 1n
 * clock and reset: 0/1 patterns scaled by the ramping supply (bench sources)
-vclk0 clk1 0 pulse(0 1 10n 1n 1n {per/2-1n} {per})
+vclk0 clk1 0 pulse(0 1 {t0} 1n 1n {per/2-1n} {per})
 bclk clks 0 v = v(vdds) * v(clk1)
 rclk clks clk 50
-* Breakpoints every 0.1 ns over each decision, 2.8 to 9.8 ns after the
-* clock falls (lat rises 3.3 ns after it at ff_hot, 4.9 at tt, 7.0 at
-* ss_hot): without them ngspice took the StrongARM's regeneration in one
-* 0.1 to 0.3 ns step and settled it by numerical error, against inputs of
-* up to 140 mV (doc/failures.md). A repeating PWL into 1 Mohm: no load.
-vbk bk 0 pwl(0 0
-+ 2.8n 0 2.9n 1 3.0n 0 3.1n 1 3.2n 0 3.3n 1 3.4n 0 3.5n 1
-+ 3.6n 0 3.7n 1 3.8n 0 3.9n 1 4.0n 0 4.1n 1 4.2n 0 4.3n 1
-+ 4.4n 0 4.5n 1 4.6n 0 4.7n 1 4.8n 0 4.9n 1 5.0n 0 5.1n 1
-+ 5.2n 0 5.3n 1 5.4n 0 5.5n 1 5.6n 0 5.7n 1 5.8n 0 5.9n 1
-+ 6.0n 0 6.1n 1 6.2n 0 6.3n 1 6.4n 0 6.5n 1 6.6n 0 6.7n 1
-+ 6.8n 0 6.9n 1 7.0n 0 7.1n 1 7.2n 0 7.3n 1 7.4n 0 7.5n 1
-+ 7.6n 0 7.7n 1 7.8n 0 7.9n 1 8.0n 0 8.1n 1 8.2n 0 8.3n 1
-+ 8.4n 0 8.5n 1 8.6n 0 8.7n 1 8.8n 0 8.9n 1 9.0n 0 9.1n 1
-+ 9.2n 0 9.3n 1 9.4n 0 9.5n 1 9.6n 0 9.7n 1 9.8n 0
-+ {per} 0) r=0 td={10e-9+per/2}
-rbk bk 0 1meg
+.include timepoints.inc
 vrst0 rst1 0 pwl(0 0 {tramp+1u} 0 {tramp+1u+1n} 1)
 brst rsts 0 v = v(vdds) * v(rst1)
 rrst rsts rst_n 50
@@ -78,6 +64,10 @@ cd0 dout0 0 20f
 * reltol 2e-3 and a 40 ns step: the common modes match a reltol 3e-4 run within
 * 0.3 mV, where the sign-off's reltol with 10 ns steps drifts 4 mV (tt)
 .option reltol=2e-3
+* xmu 0.2 damps the trapezoidal rule (0.5 is plain trapezoidal): plain, it
+* rang from point to point on the comparators' latch nodes over long steps and
+* let held latches turn at the clock's edges (see timepoints.inc)
+.option xmu=0.2
 .tran 10n {tend} 0 40n
 
 .control

@@ -158,11 +158,22 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
        constant (one device a reference, PMOS-led Cs1 switch); what is left
        is the net charge fed through Ci1 onto the lightly loaded output,
        about half of x1's step, the wrong way (``spike``: 0.089, 0.061,
-       0.113, 0.088 V at tt, ss_cold, ss_hot, ff_hot).
+       0.113, 0.088 V at tt, ss_cold, ss_hot, ff_hot). (3) Found later:
+       comparator latches that held their decision turn in one long step
+       across the clock's rising edge, with nothing in the cell moving, so
+       the logic counts another word than the DAC applied (DOUT 10 codes low
+       in 120 at tt, +70 %, with the loop's charge balanced on the DAC's
+       count); at ss_cold also over lat's fall. Damped trapezoidal
+       integration (xmu 0.2) and time points over lat's fall and the
+       clock's rise cure ``startup`` (no time reversal at ss_hot) but not
+       ``dc`` (5 turns in 120 at tt, twice the CPU time), so ``dc`` keeps
+       its settings and counts the turns. Open, listed (``quantizer``,
+       rows track_tt, track, track_mc).
      - ``quant`` steps y alternately above and below each threshold, both
        orders, at ±10 and ±50 mV, at every corner; ``dc`` prints
        wrong_decisions, decision_error_mv and the sampled swings beside
-       swing_v; bench ``spike`` prints the excursion at phi2dac.
+       swing_v and latch_upsets; bench ``spike`` prints the excursion at
+       phi2dac.
    * - R15
      - ``noise`` took the switch kT/C from .noise of lvt switches, 8 % (tt)
        to 17 % (ss_cold) under the equipartition value.
@@ -180,6 +191,7 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
        2 µs, faults on ``startup`` and ``lvs``. Not enough: with the
        extracted int1 a ``dc`` point cost over 9 CPU-minutes here, and with
        the breakpoints over each decision, which the decisions need, over
-       17; open, listed (key ``ci_cost``).
+       17, and ``startup`` with its time points over lat's fall and the
+       clock's rise about 28; open, listed (key ``ci_cost``).
      - ``time bash .ci/run``, user plus sys, for the head and for 83864de on
        the same machine, in the README.

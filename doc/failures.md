@@ -321,10 +321,81 @@ the fix. Newest last.
   codes low in 120, err_pct 2.08 %) with no decision wrong by more than
   6 mV; at ff_hot 5 codes low at -70 % and at 0. On 2 mismatch draws at tt
   the codes pull toward mid-scale by 10 to 26 codes (err_pct up to 5.4 %).
-- Cause: not found. With no wrong decision the error is in the charge that
-  the loop integrates, not in the quantizer. Read from the extracted
-  netlist, not simulated apart: a3b couples 4.5 fF and p1db 2.2 fF onto sn
-  with nothing alike on sp.
-- Status: open, listed in `signoff/pending` (rows track_tt, track and
-  track_mc).
+- Cause, found later (entry "Whole circuit: held latches turned at the
+  clock's edges"): the codes that DOUT reported were not the decisions that
+  the DAC had used. The charge the loop integrated was right at tt: per
+  cycle, x1 moved by b1 (u - v) within 2.2 mV with v taken from the
+  comparators' decisions (private run of the schematic `int1`, build/pgB),
+  and those decisions averaged 3.408 over the window where DOUT gave 3.333.
+  The guess of the first note (couplings onto sn) was wrong: a coupling
+  that returns to its level each cycle puts no net charge on a virtual
+  ground.
+- Status: see that entry.
 
+## Whole circuit: held latches turned at the clock's edges
+- Failed: `dc` at tt, +70 %: DOUT averaged 3.317 against 3.400 (err_pct
+  2.08 %) with no wrong decision; on the 2 mismatch draws at tt the codes
+  were pulled toward mid-scale (err_pct up to 5.4 %); at ss_cold decisions
+  were wrong by up to 3.1 V in y, with thermometer codes out of order.
+- Cause: numerical. In private runs of `dc` that saved every comparator's
+  latch (build/pgA, pgB, pgC, pgD, pC_*), SR latches that had held their
+  decision for 190 ns turned to the other state, with their set and reset
+  inputs idle, in one step of 0.3 to 1.2 ns taken across the clock's rising
+  edge (p2 falling, p1 rising, the logic's lclk): 7 times in 119 cycles on
+  the extracted `int1` at tt, +70 %, and 10 in 133 on the schematic one. The
+  logic then counted the turned word, so DOUT and the DWA pointer left the
+  count that the DAC had applied; the loop stayed balanced on the DAC's
+  count. A latch that holds 1 turns to 0 and one that holds 0 turns to 1,
+  so the codes were pulled toward mid-scale. At ss_cold a second case: lat
+  falls 13.3 to 13.7 ns after the clock, past the breakpoints, and ngspice
+  took the fall in one 1.4 ns step; the precharge released both latch
+  inputs inside that step, and the latch came out in the other state.
+  Plain trapezoidal integration rang from point to point over phase 2's
+  long steps (lat ±20 mV, a latch node down to 1.41 V) and made the turns
+  likelier.
+- Tried: at tt (schematic `int1`, 53 cycles) plain trapezoidal 3 turns,
+  xmu 0.4 one, xmu 0.2 none, Gear none at 37 % more CPU time; at ss_cold
+  (53 cycles) Gear alone 24 turns, Gear with time points over lat's fall 2,
+  xmu 0.2 alone 21, xmu 0.2 with those time points 3 (all at the clock's
+  rising edge).
+- Tried next, on `dc` itself (sim runs build/n_*, extracted `int1`): xmu
+  0.2 with time points every 0.2 ns over lat's fall to 16.2 ns after the
+  clock falls and every 0.1 ns for 4 ns after it rises. latch_upsets (the
+  new count below) was 5 at tt, +70 % (err_pct 1.88 %), 6 at ss_cold, +70 %
+  (2.08 %), 0 at ss_hot, +70 % (0.21 %) and 1 at ff_hot, 0 (1.25 %), at
+  about twice the CPU time of a run (some 40 CPU-minutes). So the turns at
+  the clock's rising edge are not understood: in the runs that saved the
+  latch (build/pC_dbg) nothing in the cell moved before it turned.
+- Status: open. `dc` keeps its earlier time points and integration, and
+  prints latch_upsets (cycles whose DOUT differs from the count of the
+  decision before it), so each run shows how much of its error is this.
+  `startup` takes the time points and xmu 0.2 (benches/timepoints.inc): with
+  them its ss_hot run no longer printed the Icarus shim's time reversal.
+  Listed with rows track_tt, track and track_mc.
+
+## int1 layout: clock couplings onto one top plate
+- Found (read from the extracted netlist of `signoff extract`, 2026-12-24;
+  not simulated apart): p1b couples 5.2 fF onto tp and 0.5 fF onto tn, p1
+  0.4 fF onto tp and 3.3 fF onto tn, p2c 2.5 fF onto tp and nothing onto tn.
+  Every unit of Cs1, the DAC and Ci1 carries the same 16.7 to 18.9 fF of
+  wiring between its plates, so the ratios hold; these clock couplings do
+  not. Between the end of phase 1 and the end of phase 2 the top plates
+  take about 14 fC more on the positive side from p1 and p1b, about 4 mV of
+  x1 a cycle: an input-referred offset near 9 mV, some 0.5 % of span.
+- Status: open. The `dc` residuals agree in size (x1 moved 4.6 mV a cycle
+  less than b1 (u - v) at tt, +70 %, extracted, run build/pgA; 1.6 mV more
+  on the schematic, build/pgB). The routing rules keep DAC lines and clocks
+  off the nodes beside tp and tn, but these couplings come from the
+  switches' own wiring, which is not mirrored between the sides.
+
+## settle: step of the extracted int1 short by 2 %
+- Failed: `settle` in the whole-circuit configuration at ff_hot stepped by
+  0.488 V, outside the bench's 0.49 to 0.51 V, so the run gives no value;
+  in `make crossings` 0.4879 to 0.4890 V where capacitors are low and
+  0.4904 to 0.4911 V where they are high ("Crossings: corners outside the
+  sign-off").
+- Cause: not found. The schematic `int1` steps by 0.4972 V at tt (run
+  build/settle_sch); about 0.5 % of the shortfall is the references'
+  50 ohm source against the ladder's 45 uA. The couplings of the entry
+  above move x1 by a few mV a cycle and may be part of the rest.
+- Status: open, listed (key `ullshaper:spec:int1_settle`).
