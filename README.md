@@ -38,8 +38,9 @@ so NTF = (1 - z^-1)^2 and STF = 1.
 The head does not pass its sign-off: the whole modulator misses rows
 `track_tt`, `track`, `swing` and `track_mc`, and `int1_settle` gives no value
 at ff_hot, each listed with its figures in `signoff/pending`. Figures below
-are from the `.ci/run` of this head (see Runtime) unless a line names
-another run.
+are from the `.ci/run` of commit 3ef3443 (see Runtime) unless a line
+names another run; the commit after it changes only this file and the
+reasons in `signoff/pending`.
 
 `signoff/int1.toml`: DRC clean in KLayout and Magic, LVS matched for `int1`
 and `ota1`, planted fault 3 caught, and `int1_settle` on the extracted
@@ -50,18 +51,18 @@ The whole modulator with `int1` extracted, `dc` (120 cycles after 24):
 
 | corner, input | err_pct | swing_v | sampled swing | wrong decisions (worst, mV) | latch_upsets |
 |---|---|---|---|---|---|
-| tt, -70 % | 0.21 % | 0.309 V | 0.219 V | 0 (4) | — |
-| tt, 0 | 0.21 % | 0.303 V | 0.216 V | 0 (2) | — |
-| tt, +70 % | 2.08 % | 0.348 V | 0.221 V | 0 (6) | — |
-| ss_cold, -70 % | 0.21 % | 0.509 V | 0.509 V | 1 (1158) | — |
-| ss_cold, 0 | 1.04 % | 0.519 V | 0.326 V | 6 (839) | — |
-| ss_cold, +70 % | 2.08 % | 0.969 V | 0.954 V | 6 (3088) | — |
-| ss_hot, -70 % | 0.62 % | 0.332 V | 0.183 V | 0 (9) | — |
-| ss_hot, 0 | 0.42 % | 0.300 V | 0.213 V | 0 (10) | — |
-| ss_hot, +70 % | 0.42 % | 0.474 V | 0.413 V | 1 (399) | — |
-| ff_hot, -70 % | 1.04 % | 0.371 V | 0.201 V | 0 (12) | — |
-| ff_hot, 0 | 1.04 % | 0.333 V | 0.216 V | 0 (17) | — |
-| ff_hot, +70 % | 0.62 % | 0.372 V | 0.197 V | 0 (13) | — |
+| tt, -70 % | 0.21 % | 0.309 V | 0.219 V | 0 (4) | 8 |
+| tt, 0 | 0.21 % | 0.303 V | 0.216 V | 0 (2) | 5 |
+| tt, +70 % | 2.08 % | 0.348 V | 0.221 V | 0 (6) | 5 |
+| ss_cold, -70 % | 0.21 % | 0.509 V | 0.509 V | 1 (1158) | 11 |
+| ss_cold, 0 | 1.04 % | 0.519 V | 0.326 V | 6 (839) | 14 |
+| ss_cold, +70 % | 2.08 % | 0.969 V | 0.954 V | 6 (3088) | 10 |
+| ss_hot, -70 % | 0.62 % | 0.332 V | 0.183 V | 0 (9) | 0 |
+| ss_hot, 0 | 0.42 % | 0.300 V | 0.213 V | 0 (10) | 0 |
+| ss_hot, +70 % | 0.42 % | 0.474 V | 0.413 V | 1 (399) | 0 |
+| ff_hot, -70 % | 1.04 % | 0.371 V | 0.201 V | 0 (12) | 0 |
+| ff_hot, 0 | 1.04 % | 0.333 V | 0.216 V | 0 (17) | 0 |
+| ff_hot, +70 % | 0.62 % | 0.372 V | 0.197 V | 0 (13) | 0 |
 
 Mean code against the ideal one, in codes over the 120 cycles: tt +1, -1,
 -10; ss_cold -1, -5, -10; ss_hot -3, -2, -2; ff_hot -5, -5, -3 (at -70 %,
@@ -71,10 +72,14 @@ Why the codes run low. Private runs that saved every comparator
 (build/pgA, extracted `int1`, and build/pgB, schematic, both tt, +70 %)
 show that the DAC applied the comparators' decisions and the loop's charge
 balanced on them (decisions averaged 3.383 and 3.408 against the ideal
-3.400), but in 7 and 10 cycles a comparator's SR latch, holding its
-decision, turned in one long time step across the clock's rising edge,
-before the logic read it; DOUT and the DWA pointer then took the turned
-word. latch_upsets in the table counts those cycles. It is a numerical
+3.400), but a comparator's SR latch, holding its decision, turned 7 and 10
+times in one long time step across the clock's rising edge, before the
+logic read it; DOUT and the DWA pointer then took the turned
+word. latch_upsets in the table counts the cycles whose DOUT differs from
+the count of the decision before it: 5 to 14 at tt and ss_cold, none at
+ss_hot and ff_hot. Turns go both ways, so at -70 % and 0 at tt they
+largely cancel; at ss_hot (up to 3 codes low) and ff_hot (up to 5) the
+error is in the decisions themselves, cause not found. It is a numerical
 fault of ngspice's time steps, not cured yet (design failures, entry
 "Whole circuit: held latches turned at the clock's edges"). At ss_cold
 the decisions themselves are also about 2 % low at +70 % (x1 moves 8.4 mV
@@ -86,7 +91,7 @@ Rows `track_mc` and `swing_mc` (`dc` at -70 % and +70 % on 2 fixed-seed
 mismatch draws at tt): err_pct 5.00 and 2.92 % at -70 %, 5.42
 and 2.08 % at +70 %, the codes pulled toward mid-scale (as latch turns at
 the clock's edge would pull them: a held 1 turns to 0, a held 0 to 1);
-latch_upsets of these runs in the next run of CI; swing 0.222, 0.367, 0.348 and 0.337 V; 3, 2, 6 and 0
+latch_upsets 18 and 17 at -70 %, 20 and 8 at +70 %; swing 0.222, 0.367, 0.348 and 0.337 V; 3, 2, 6 and 0
 wrong decisions (54 to 90 mV). So swing_mc holds and track_mc fails.
 
 Other rows at tt, ss_cold, ss_hot and ff_hot: ota1 gain 69.0, 67.9, 65.4
@@ -101,7 +106,7 @@ common mode 17.0, 15.4, 16.6 and 18.7 mV off VCM at the end (limit 25 mV),
 mean code within 0.53 % of span of its ideal, no time reversal; power at tt
 0.434 mW; `noise` (stretch row, limit 25 µVrms) 28.4, 23.6, 29.9 and 32.3
 µVrms. Faults: the DWA pointer fault fails `logic_bench`; with VCM and the
-bias reference swapped on ota1's CMFB refresh caps, `startup` fails (t_us 21 at ss_hot in a `signoff sim` run of the patched copy).
+bias reference swapped on ota1's CMFB refresh caps, `startup` fails at every corner (t_us 21, the run length), and signoff counts it caught.
 
 Outside CI (`make mismatch`, `make crossings`, 2026-12-24): each
 comparator's untrimmed offset referred to y has a sigma of 32.1 to 40.6 mV
@@ -123,6 +128,7 @@ one that took 239 CPU-minutes for commit 83864de.
 | `.ci/run` of 004331c: not measured to its end (the session stopped during its `dc` runs) | — | — |
 | `signoff run signoff/ullshaper.toml` of this head before its commit, machine otherwise idle (spec 78 min, faults 11 min) | 89 min 12 s | 540.5 min |
 | `.ci/run` of commit 21f98c7, clean clone, empty HOME, machine otherwise idle: int1 SIGNOFF PASS, ullshaper SIGNOFF OPEN, exit 0 | 82 min 26 s | 537.4 min |
+| `.ci/run` of commit 3ef3443, clean clone, empty HOME, machine otherwise idle (2026-12-24): make test 16 passed, int1 SIGNOFF PASS, ullshaper SIGNOFF OPEN (spec 4258 s, faults 965 s), exit 0 | 87 min 57 s | 567.9 min |
 
 - One `dc` point (tt, +70 %) of the schematic int1 at the deck's earlier
   tolerance: 415 CPU-seconds; at reltol 2e-3 with a 40 ns maximum step
@@ -134,7 +140,10 @@ one that took 239 CPU-minutes for commit 83864de.
   each `dc` point took about 30 minutes of wall time and over 17 CPU-minutes
   in the run above. The 150 CPU-minute budget is not met (see
   `signoff/pending`, key `ci_cost`); the `dc` and `startup` time-outs are
-  60 and 40 minutes.
+  60 minutes each. `startup` with its time points over lat's fall and the
+  clock's rise took about 28 CPU-minutes a run in `signoff sim` runs with
+  nine runs on the machine; in the CI run of 3ef3443 the faults (4 such
+  runs with planted fault 2) took 965 s of wall time.
 - `startup` 141 to 152 CPU-seconds a run, `settle` 45 to 49, the AC benches
   40 to 67, `noise` 19 to 25 (schematic int1, runs under build/benches).
 
