@@ -382,9 +382,10 @@ the fix. Newest last.
   not. Between the end of phase 1 and the end of phase 2 the top plates
   take about 14 fC more on the positive side from p1 and p1b, about 4 mV of
   x1 a cycle: an input-referred offset near 9 mV, some 0.5 % of span.
-- Status: open. The `dc` residuals agree in size (x1 moved 4.6 mV a cycle
-  less than b1 (u - v) at tt, +70 %, extracted, run build/pgA; 1.6 mV more
-  on the schematic, build/pgB). The routing rules keep DAC lines and clocks
+- Status: open. The `dc` residuals are of that order but not a check of
+  it: x1 moved 4.6 mV a cycle less than b1 (u - v) at tt, +70 % on the
+  extracted `int1` (run build/pgA) and 1.6 mV more on the schematic one
+  (build/pgB), 6.2 mV apart against the 4 mV estimated here. The routing rules keep DAC lines and clocks
   off the nodes beside tp and tn, but these couplings come from the
   switches' own wiring, which is not mirrored between the sides.
 
