@@ -6,10 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
+from . import loop
+
 FS = 2.56e6                     # Hz, sample clock
 BAND = 20e3                     # Hz, OSR 64
-FULL_SCALE = 0.9                # V amplitude differential, 0 dBFS
-LSB = 0.45                      # V differential between levels
+FULL_SCALE = loop.VREF          # V amplitude differential, 0 dBFS
+LSB = loop.LSB                  # V differential between levels
 CODES = range(5)                # code 2 = 0 V
 MIN_LENGTH = 4096               # samples: 32 bins in the band
 
