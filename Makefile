@@ -4,6 +4,7 @@
 #   make signoff  the whole sign-off run (minutes; only SIGNOFF PASS is signed off)
 #   make review   the design-review runs kept as benches (quantizer, clocks, corners)
 #   make layout   int1 drawn by its klayout.db script: build/layout/int1.gds
+#   make extracted int1 extracted by Magic, fingers merged: build/merged/int1.spice
 #   make mismatch quant on 20 fixed-seed mismatch draws at tt: comparator offsets
 #   make crossings each block's shortest bench at the corners outside CI
 SHELL   := /bin/bash
@@ -12,7 +13,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/ullshaper.toml
 BUILD   := build
 
-.PHONY: all rtl layout sim test signoff review mismatch crossings clean
+.PHONY: all rtl layout extracted sim test signoff review mismatch crossings clean
 
 all: rtl
 
@@ -30,14 +31,26 @@ $(BUILD)/layout/int1.gds: layout/int1.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) layout/int1.py $@
 
-sim: rtl
+# int1 extracted by Magic and matched against ip/ by signoff, then each
+# device's fingers folded into one (build/merged, which the configurations
+# simulate). An empty int1_netlist makes signoff extract write Magic's netlist
+# instead of copying the merged one.
+extracted: $(BUILD)/merged/int1.spice
+
+$(BUILD)/magic/int1.spice: $(BUILD)/layout/int1.gds ip/int1.spice ip/ota1.spice signoff/int1.toml
+	signoff extract -D int1_netlist= --out $(BUILD)/magic/log --to $(dir $@) signoff/int1.toml int1
+
+$(BUILD)/merged/int1.spice: $(BUILD)/magic/int1.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
+sim: rtl extracted
 	signoff sim $(CONFIG) dc --corner tt --at dcin=0.7
 	signoff sim $(CONFIG) sine --corner tt
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl extracted
 	signoff run $(CONFIG)
 
 review: rtl

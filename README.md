@@ -153,6 +153,11 @@ One leaf cell a file in `ip/`, hand-written SPICE on sky130_fd_pr devices,
 with junction areas; sizes are explained beside the devices. `int1`, with
 `ota1` inside, is drawn by `layout/int1.py` and simulated extracted
 (capacitance) in every bench; the other cells carry estimated wire loads.
+The benches simulate Magic's netlist of `int1` with the fingers of each
+device folded back into one device of the summed width and nf, as the
+schematic writes it, and every parasitic capacitor kept (`make extracted`
+runs `layout/merge_fingers.py`). It has 101 transistors in place of 239 and
+takes about a fifth less CPU time in a whole-circuit run.
 
 | cell | what it is |
 |---|---|
@@ -192,7 +197,7 @@ layout/int1.py build/layout/int1.gds doc/int1_layout.png`).
 
 `make layout` draws `int1` (GDS into `build/layout/`), `make signoff` runs
 the whole sign-off of `signoff/ullshaper.toml`, and `.ci/run` does what CI
-does (installs the Python packages, `make test`, `make layout`, then
+does (installs the Python packages, `make test`, `make extracted`, then
 `signoff run` on each configuration in `signoff/`: `ullshaper.toml`, kind
 models, and `int1.toml`, kind analog, with DRC, LVS and the extracted
 settling row). Outside CI, `make mismatch` runs `quant` on 20 fixed-seed
