@@ -15,13 +15,16 @@
 * comparators high 100 ns after the decision before: a comparator latch that
 * turned between its decision and the logic's lclk, which leaves DOUT and the
 * DWA pointer apart from the count that the DAC applied.
+* decision_overlap_mv is the worst overlap between the y values that one
+* comparator decided low and those it decided high: a check of the decisions
+* that a comparator's own offset does not enter.
 .param dcin=0.7
 .param per=390.625n
 .param t0=10n
-* window: cycles 24 .. 143 (reset released at 3 us, in cycle 7)
-.param trst=3u
-.param tstart={t0+24*per}
-.param tstop={t0+144*per}
+* window: cycles 19 .. 138, from 16.5 cycles after reset (released at 1 us)
+.param trst=1u
+.param tstart={t0+19*per}
+.param tstop={t0+139*per}
 
 .include ../ip/ullshaper.spice
 
@@ -31,27 +34,16 @@ xdut vdd 0 clk rst_n inp inn vrefp vrefn vcm ibias dout2 dout1 dout0 ullshaper
 vvdd vdds 0 {vdd}
 rvdd vdds vdd 0.5
 cvdd vdd 0 1n
-* clock: 2.56 MHz, 1 ns edges, 50 ohm
-vclk clks 0 pulse(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
+* clock: 2.56 MHz, 1 ns edges, 50 ohm. A PWL that repeats from the quiet
+* part of phase 2, not a PULSE: about one rise in ten, PULSE's period
+* arithmetic lost the breakpoint at the end of its rise, and ngspice's one
+* long step across the rise turned held latches (doc/failures.md).
+vclk clks 0 pwl(0 0 {t0} 0 {t0+1n} {vdd} {t0+per/2} {vdd} {t0+per/2+1n} 0
++ {t0+per/2+100n} 0 {t0+per} 0 {t0+per+1n} {vdd} {t0+1.5*per} {vdd}
++ {t0+1.5*per+1n} 0 {t0+1.5*per+100n} 0) r={t0+per/2+100n}
 rclk clks clk 50
-* Breakpoints every 0.1 ns over each decision, 2.8 to 9.8 ns after the
-* clock falls (lat rises 3.3 ns after it at ff_hot, 4.9 at tt, 7.0 at
-* ss_hot): without them ngspice took the StrongARM's regeneration in one
-* 0.1 to 0.3 ns step and settled it by numerical error, against inputs of
-* up to 140 mV (doc/failures.md). A repeating PWL into 1 Mohm: no load.
-vbk bk 0 pwl(0 0
-+ 2.8n 0 2.9n 1 3.0n 0 3.1n 1 3.2n 0 3.3n 1 3.4n 0 3.5n 1
-+ 3.6n 0 3.7n 1 3.8n 0 3.9n 1 4.0n 0 4.1n 1 4.2n 0 4.3n 1
-+ 4.4n 0 4.5n 1 4.6n 0 4.7n 1 4.8n 0 4.9n 1 5.0n 0 5.1n 1
-+ 5.2n 0 5.3n 1 5.4n 0 5.5n 1 5.6n 0 5.7n 1 5.8n 0 5.9n 1
-+ 6.0n 0 6.1n 1 6.2n 0 6.3n 1 6.4n 0 6.5n 1 6.6n 0 6.7n 1
-+ 6.8n 0 6.9n 1 7.0n 0 7.1n 1 7.2n 0 7.3n 1 7.4n 0 7.5n 1
-+ 7.6n 0 7.7n 1 7.8n 0 7.9n 1 8.0n 0 8.1n 1 8.2n 0 8.3n 1
-+ 8.4n 0 8.5n 1 8.6n 0 8.7n 1 8.8n 0 8.9n 1 9.0n 0 9.1n 1
-+ 9.2n 0 9.3n 1 9.4n 0 9.5n 1 9.6n 0 9.7n 1 9.8n 0
-+ {per} 0) r=0 td={t0+per/2}
-rbk bk 0 1meg
-* reset: low for the first 3 us, while the OTAs' common-mode feedback
+.include decisions.inc
+* reset: low for the first 1 us, while the OTAs' common-mode feedback
 * pulls their outputs from the transient's first operating point to VCM
 vrst rsts 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 rrst rsts rst_n 50
@@ -134,6 +126,8 @@ let hist = vector(5) * 0
 let uses = vector(4) * 0
 let nsum = 0
 let nbad = 0
+let ylow = vector(4) * 0 - 10
+let yhigh = vector(4) * 0 + 10
 let k = 0
 while k lt 120
   let ts = tstart + k * per + 300n
@@ -192,6 +186,12 @@ while k lt 120
     if against gt decision_error_mv / 1000
       let decision_error_mv = against * 1000
     end
+    if (dec[j] gt 0.5) and (ys lt yhigh[j])
+      let yhigh[j] = ys
+    end
+    if (dec[j] lt 0.5) and (ys gt ylow[j])
+      let ylow[j] = ys
+    end
     let j = j + 1
   end
   let nwrong = nwrong + bad
@@ -212,12 +212,17 @@ if nbad gt 0
 end
 print mean_code ideal_code err_pct swing_v swing1 swing2 power_mw iref_ua
 let wrong_decisions = nwrong
+* comparator by comparator, the highest y decided low less the lowest y
+* decided high: above 0, its decisions contradict one trip point, whatever
+* its offset (the mismatch draws have untrimmed offsets of some 35 mV)
+let overlap = ylow - yhigh
+let decision_overlap_mv = max(vecmax(overlap), 0) * 1000
 let latch_upsets = nupset
 let swing_sampled_v = max(x1s, x2s)
 let x1_sampled_v = x1s
 let x2_sampled_v = x2s
 print codes_seen use_spread nbad
-print wrong_decisions latch_upsets decision_error_mv swing_sampled_v x1_sampled_v x2_sampled_v
+print wrong_decisions latch_upsets decision_error_mv decision_overlap_mv swing_sampled_v x1_sampled_v x2_sampled_v
 let code0 = hist[0]
 let code1 = hist[1]
 let code2 = hist[2]

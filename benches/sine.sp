@@ -24,26 +24,15 @@ xdut vdd 0 clk rst_n inp inn vrefp vrefn vcm ibias dout2 dout1 dout0 ullshaper
 vvdd vdds 0 {vdd}
 rvdd vdds vdd 0.5
 cvdd vdd 0 1n
-* clock: 2.56 MHz, 1 ns edges, 50 ohm
-vclk clks 0 pulse(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
+* clock: 2.56 MHz, 1 ns edges, 50 ohm. A PWL that repeats from the quiet
+* part of phase 2, not a PULSE: about one rise in ten, PULSE's period
+* arithmetic lost the breakpoint at the end of its rise, and ngspice's one
+* long step across the rise turned held latches (doc/failures.md).
+vclk clks 0 pwl(0 0 {t0} 0 {t0+1n} {vdd} {t0+per/2} {vdd} {t0+per/2+1n} 0
++ {t0+per/2+100n} 0 {t0+per} 0 {t0+per+1n} {vdd} {t0+1.5*per} {vdd}
++ {t0+1.5*per+1n} 0 {t0+1.5*per+100n} 0) r={t0+per/2+100n}
 rclk clks clk 50
-* Breakpoints every 0.1 ns over each decision, 2.8 to 9.8 ns after the
-* clock falls (lat rises 3.3 ns after it at ff_hot, 4.9 at tt, 7.0 at
-* ss_hot): without them ngspice took the StrongARM's regeneration in one
-* 0.1 to 0.3 ns step and settled it by numerical error, against inputs of
-* up to 140 mV (doc/failures.md). A repeating PWL into 1 Mohm: no load.
-vbk bk 0 pwl(0 0
-+ 2.8n 0 2.9n 1 3.0n 0 3.1n 1 3.2n 0 3.3n 1 3.4n 0 3.5n 1
-+ 3.6n 0 3.7n 1 3.8n 0 3.9n 1 4.0n 0 4.1n 1 4.2n 0 4.3n 1
-+ 4.4n 0 4.5n 1 4.6n 0 4.7n 1 4.8n 0 4.9n 1 5.0n 0 5.1n 1
-+ 5.2n 0 5.3n 1 5.4n 0 5.5n 1 5.6n 0 5.7n 1 5.8n 0 5.9n 1
-+ 6.0n 0 6.1n 1 6.2n 0 6.3n 1 6.4n 0 6.5n 1 6.6n 0 6.7n 1
-+ 6.8n 0 6.9n 1 7.0n 0 7.1n 1 7.2n 0 7.3n 1 7.4n 0 7.5n 1
-+ 7.6n 0 7.7n 1 7.8n 0 7.9n 1 8.0n 0 8.1n 1 8.2n 0 8.3n 1
-+ 8.4n 0 8.5n 1 8.6n 0 8.7n 1 8.8n 0 8.9n 1 9.0n 0 9.1n 1
-+ 9.2n 0 9.3n 1 9.4n 0 9.5n 1 9.6n 0 9.7n 1 9.8n 0
-+ {per} 0) r=0 td={t0+per/2}
-rbk bk 0 1meg
+.include decisions.inc
 * reset: low for the first 5 us, while the OTAs' common-mode feedback
 * pulls their outputs from the transient's first operating point to VCM
 vrst rsts 0 pwl(0 0 5u 0 5.001u {vdd})

@@ -30,7 +30,13 @@ cwx1n x1n 0 40f
 vvdd vdds 0 {vdd}
 rvdd vdds vdd 0.5
 cvdd vdd 0 1n
-vclk clks 0 pulse(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
+* clock: 2.56 MHz, 1 ns edges, 50 ohm. A PWL that repeats from the quiet
+* part of phase 2, not a PULSE: about one rise in ten, PULSE's period
+* arithmetic lost the breakpoint at the end of its rise, and ngspice's one
+* long step across the rise turned held latches in the whole circuit (doc/failures.md).
+vclk clks 0 pwl(0 0 {t0} 0 {t0+1n} {vdd} {t0+per/2} {vdd} {t0+per/2+1n} 0
++ {t0+per/2+100n} 0 {t0+per} 0 {t0+per+1n} {vdd} {t0+1.5*per} {vdd}
++ {t0+1.5*per+1n} 0 {t0+1.5*per+100n} 0) r={t0+per/2+100n}
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 rrst rsts rst_n 50

@@ -16,7 +16,8 @@
 * the clock's first rising edge
 .param t0=10n
 .param tramp=10u
-.param tend=31u
+* 20.5 us after the ramp: a run that never settles prints 20.5, over the row's limit
+.param tend=30.5u
 .param dcin=0.5
 
 .include ../ip/ullshaper.spice
@@ -26,11 +27,15 @@ xdut vdd 0 clk rst_n inp inn vrefp vrefn vcm ibias dout2 dout1 dout0 ullshaper
 vvdd vdds 0 pwl(0 0 {tramp} {vdd})
 rvdd vdds vdd 0.5
 cvdd vdd 0 1n
-* clock and reset: 0/1 patterns scaled by the ramping supply (bench sources)
-vclk0 clk1 0 pulse(0 1 {t0} 1n 1n {per/2-1n} {per})
+* clock and reset: 0/1 patterns scaled by the ramping supply (bench
+* sources). The clock is a PWL that repeats from the quiet part of phase 2,
+* as in dc: PULSE lost the breakpoint at the end of a rise about once in ten.
+vclk0 clk1 0 pwl(0 0 {t0} 0 {t0+1n} 1 {t0+per/2} 1 {t0+per/2+1n} 0
++ {t0+per/2+100n} 0 {t0+per} 0 {t0+per+1n} 1 {t0+1.5*per} 1
++ {t0+1.5*per+1n} 0 {t0+1.5*per+100n} 0) r={t0+per/2+100n}
 bclk clks 0 v = v(vdds) * v(clk1)
 rclk clks clk 50
-.include timepoints.inc
+.include decisions.inc
 vrst0 rst1 0 pwl(0 0 {tramp+1u} 0 {tramp+1u+1n} 1)
 brst rsts 0 v = v(vdds) * v(rst1)
 rrst rsts rst_n 50
@@ -66,7 +71,7 @@ cd0 dout0 0 20f
 .option reltol=2e-3
 * xmu 0.2 damps the trapezoidal rule (0.5 is plain trapezoidal): plain, it
 * rang from point to point on the comparators' latch nodes over long steps and
-* let held latches turn at the clock's edges (see timepoints.inc)
+* let held latches turn at the clock's edges
 .option xmu=0.2
 .tran 10n {tend} 0 40n
 

@@ -366,12 +366,24 @@ the fix. Newest last.
   about twice the CPU time of a run (some 40 CPU-minutes). So the turns at
   the clock's rising edge are not understood: in the runs that saved the
   latch (build/pC_dbg) nothing in the cell moved before it turned.
-- Status: open. `dc` keeps its earlier time points and integration, and
-  prints latch_upsets (cycles whose DOUT differs from the count of the
-  decision before it), so each run shows how much of its error is this.
-  `startup` takes the time points and xmu 0.2 (benches/timepoints.inc): with
-  them its ss_hot run no longer printed the Icarus shim's time reversal.
-  Listed with rows track_tt, track and track_mc.
+- Cause, found later in an instrumented build of the same ngspice: about
+  one clock rise in ten, the `PULSE` source lost its end-of-rise
+  breakpoint. The accepted point at the rise lay one ULP below the period
+  boundary, the source's period arithmetic placed it at the end of the
+  previous period, and the breakpoint it then asked for (now + 1 ULP) was
+  discarded. ngspice tried one 4 ns backward-Euler step across the clock's
+  rise, p2's fall and p1's rise; Newton's iterates swung to ±8 V and ended
+  with a latch turned; the step was rejected, but the shorter retry started
+  from the rejected solution (this build has the predictor enabled) and was
+  accepted with the latch still turned. The forced points at the clock's
+  rise shared the clock's period and were lost on the same rises.
+- Fix: every bench that clocks the whole circuit (`dc`, `sine`, `startup`,
+  `overload`, `spike`) drives CLK from a PWL of the same waveform that
+  repeats from 100 ns after the clock falls, in the quiet part of phase 2.
+  Every rise then starts with a short step. latch_upsets is 0 in the
+  runs of the entry "Decision points: a fixed ladder, then one started too
+  late", and `startup` at ss_hot, with no points at the clock's rise and
+  no longer any time reversal, settled at 0 us (sim run build/exp/su_sshot).
 
 ## int1 layout: clock couplings onto one top plate
 - Found (read from the extracted netlist of `signoff extract`, 2026-12-24;
@@ -400,3 +412,28 @@ the fix. Newest last.
   50 ohm source against the ladder's 45 uA. The couplings of the entry
   above move x1 by a few mV a cycle and may be part of the rest.
 - Status: open, listed (key `ullshaper:spec:int1_settle`).
+
+## Decision points: a fixed ladder, then one started too late
+- Failed: the breakpoints every 0.1 ns from 2.8 to 9.8 ns after each
+  falling clock edge (entry "Whole-circuit benches: decisions settled by
+  the time step") took 351 of the 424 accepted points of a `dc` cycle,
+  since each breakpoint makes the first step after it a tenth of the gap.
+  The ladder had to span 7 ns to cover lat's rise at every corner (3.3 ns
+  after the clock at ff_hot, 7.0 ns at ss_hot) while a decision needs about
+  2 ns of it. It did not reach lat's fall at ss_cold (13.3 to 13.7 ns),
+  which ngspice crossed in one 1.2 to 3.3 ns step that turned SR latches.
+- First try: points timed by lat itself (a bridge on lat, a gated ring
+  oscillator in the bench, a breakpoint at each toggle). At ss_cold, +70 %,
+  40 cycles: 4 wrong decisions, up to 365 mV against y (sim run
+  build/exp/d_ssc). ngspice crossed lat's rise in one 0.57 ns step before
+  the bridge saw it, and the regeneration began inside that step. At
+  ff_hot the window opened late for a second reason: the bench's flip-flop
+  took XSPICE's default output delay of 1 ns.
+- Fix: `benches/decisions.inc`. The fine points (every 0.1 ns) start
+  0.5 ns after p1d falls, which precedes lat by 1.5 to 2.4 ns, and stop
+  2.5 ns after lat rises; coarse points (every 0.5 ns) follow until 2.5 ns
+  after lat falls. Every delay of the bench's gates is set. With it, at
+  +70 % over 40 cycles: 0 wrong decisions and 0 latch_upsets at ss_cold
+  (worst 0 mV against y), ss_hot (0 mV) and ff_hot (8.1 mV), sim runs
+  build/exp/f2_ss_cold, f_ss_hot, f2_ff_hot; a `dc` run at tt costs about
+  500 CPU-seconds for 139 cycles on the extracted `int1`.
