@@ -429,11 +429,24 @@ the fix. Newest last.
   the bridge saw it, and the regeneration began inside that step. At
   ff_hot the window opened late for a second reason: the bench's flip-flop
   took XSPICE's default output delay of 1 ns.
-- Fix: `benches/decisions.inc`. The fine points (every 0.1 ns) start
-  0.5 ns after p1d falls, which precedes lat by 1.5 to 2.4 ns, and stop
-  2.5 ns after lat rises; coarse points (every 0.5 ns) follow until 2.5 ns
-  after lat falls. Every delay of the bench's gates is set. With it, at
-  +70 % over 40 cycles: 0 wrong decisions and 0 latch_upsets at ss_cold
-  (worst 0 mV against y), ss_hot (0 mV) and ff_hot (8.1 mV), sim runs
-  build/exp/f2_ss_cold, f_ss_hot, f2_ff_hot; a `dc` run at tt costs about
-  500 CPU-seconds for 139 cycles on the extracted `int1`.
+- Second try: fine points from 0.5 ns after p1d falls. At ff_hot, +70 %,
+  over the whole window, one decision was wrong by 297 mV (sim run
+  build/exp/g_ff_hot). ngspice had crossed p1d's fall in one 0.71 ns step, so
+  the bridge saw it late, and then lat's rise in one 0.60 ns step (run
+  build/exp/h_ff, every time step read from its waveforms): 1 of 139 rises.
+- Fix: `benches/decisions.inc`. Points every 0.2 ns from p1d's fall (as the
+  bridge sees it) until lat rises (seen at a quarter of VDD), every 0.1 ns
+  for 2 ns from then, and every 0.5 ns until 2 ns after lat falls. Every
+  delay of the bench's gates is set. Over the whole `dc` window at +70 %
+  (sim runs build/exp/k_ff_hot and k_ss_cold, every step read from the
+  waveforms): the longest step across lat's rise is 0.093 and 0.086 ns in
+  all 139 cycles, across lat's fall 0.12 and 0.22 ns; 0 wrong decisions, 0
+  latch_upsets, decision_overlap_mv 1.9 and 0. A cycle costs 273 accepted
+  points at ff_hot and 353 at ss_cold, and a `dc` run at tt about
+  400 CPU-seconds with the merged extracted `int1` (build/exp/k_tt), where
+  the second try took 700 (build/exp/j_tt).
+- Measured and not taken: `.option bypass=1` cut a `dc` run by about 22 %,
+  but at +70 % the averaged code came out one code in 120 lower than
+  without it at each of tt, ss_cold, ss_hot and ff_hot (sim runs
+  build/exp/fullb_tt, gb_* against full_tt, g_*); the figures are not the
+  same, so `dc` runs without it.
