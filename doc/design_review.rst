@@ -5,7 +5,8 @@ Each finding of the design reviews, with its failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. R1 to R10
 come from the review of the plan (by reading, before any circuit), the
 flicker case from the second review, R11 to R16 from the review of the
-first whole circuit. Severity: high (a binding row fails or reads falsely),
+first whole circuit, R17 to R22 from the review of the corners, mismatch
+and drawn ``int1``. Severity: high (a binding row fails or reads falsely),
 medium (a row is at risk at some corner or the check is weaker than it
 reads), low (cost or reporting). Figures name the run that made them; "the
 sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
@@ -195,3 +196,73 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
        clock's rise about 28; open, listed (key ``ci_cost``).
      - ``time bash .ci/run``, user plus sys, for the head and for 83864de on
        the same machine, in the README.
+   * - R17
+     - The drawn ``int1`` couples its switch clocks and DAC gate lines
+       unequally onto the two top-plate islands (p1b 5.23 fF onto tp against
+       0.50 fF onto tn): x1 drifts -5.6 mV a cycle at tt with u = 0 and code
+       2, an input offset of 0.6 to 0.8 % of span, codes low at ss_hot and
+       ff_hot and the 0.488 V ``settle`` step.
+     - high
+     - Open: ``int1`` is to be drawn as one half and its mirror with
+       explicit routes in symmetric channels, with a drift bench on the
+       extracted cell. Until then ``track`` cases above 1 % and
+       ``int1_settle`` at ff_hot stay listed in ``signoff/pending`` with
+       their figures.
+     - ``dc`` (track, swing) and ``settle`` at every corner; the drift bench
+       comes with the redrawn layout.
+   * - R18
+     - At ss_cold lat falls 13 to 14 ns after the clock, past the time points
+       of ``dc``; ngspice crossed it in one 1.2 to 3.3 ns step and turned SR
+       latches: 6 wrong decisions in 120, x2 at 0.969 V.
+     - high
+     - ``benches/decisions.inc`` puts a point every 0.5 ns from 2 ns after
+       lat rises until 2 ns after lat falls, timed by lat itself at every
+       corner and draw.
+     - ``dc`` at ss_cold and ss_hot: wrong_decisions and
+       decision_overlap_mv; the longest step across lat's fall read from the
+       waveforms of sim runs build/exp/k_ss_cold and k_ff_hot (0.22 and
+       0.12 ns over 139 cycles).
+   * - R19
+     - Held latches turned at the clock's rise: about one rise in ten,
+       ``PULSE`` lost its end-of-rise breakpoint and ngspice took one 4 ns
+       step across it; DOUT and the pointer took a word the DAC never
+       applied (10 codes low in 120 at tt, +70 %).
+     - high
+     - Every bench that clocks the whole circuit (``dc``, ``sine``,
+       ``startup``, ``overload``, ``spike``) drives CLK from a PWL that
+       repeats from 100 ns after the clock falls; ``startup`` no longer
+       needs points at the clock's rise.
+     - ``dc`` prints latch_upsets at every corner and on both draws;
+       rows track_tt, track and track_mc.
+   * - R20
+     - ``ota1``'s gain falls inside the allowed swing: 68.0 dB at rest,
+       56.5 dB at 0.6 V differential output at ss_cold (PMOS cascode out of
+       saturation at outp = 1.2 V); the row saw only the value at rest.
+     - high
+     - See the entry on ``ota1``'s gain at swing in the design failures.
+     - ``ota1_ac`` prints the gain at rest and at ±0.3 and ±0.6 V
+       differential output; gain_db is the worst of them (row ota1_gain).
+   * - R21
+     - The model's spectrum loses most of the flicker noise below the DC
+       lobe's edge and scatters 0.69 dB over seeds with no mismatch, so the
+       worst of 20 draws picks the worst record.
+     - high
+     - Open: taken with the model's sign-off rows (longer record, flicker
+       added from its spectrum, seed scatter at most 0.2 dB).
+     - pytest cases to come with that work; rows sndr and sfdr are listed.
+   * - R22
+     - CI cost 334.8 CPU-minutes for 4ac2deb: past CI's 120 minutes on a
+       2-core machine. 351 of the 424 points of a ``dc`` cycle sat in a
+       7 ns ladder of 0.1 ns breakpoints; the extracted ``int1`` had 239
+       transistors; the CMFB fault reran ``startup`` at four corners.
+     - high
+     - Time points timed by the circuit (fine points only over lat's rise
+       and 2 ns of regeneration), Magic's netlist with each device's
+       fingers merged (101 transistors), the CMFB fault aimed at
+       ``ota1_ac``, ``startup`` 20.5 µs after the ramp without the clock-rise
+       points, ``dc`` from 16.5 cycles after a 1 µs reset. A ``dc`` run at
+       tt went from about 1,000 to about 400 CPU-seconds. ``bypass=1``
+       measured and not taken (it moved the codes).
+     - ``time bash .ci/run``, user plus sys, on a clean clone, with the CPU
+       time of each bench, in the README; key ``ci_cost`` while over 150
+       CPU-minutes.

@@ -239,18 +239,20 @@ that everything that failed stands in `signoff/pending`.
   lclk), because ngspice's d_cosim can lose an output event when it rejects
   an analog step after Icarus has moved on. DOUT is valid from 2 ns after
   lclk in co-simulation. The RTL (`rtl/dwa.sv`) is not affected.
-- **Time steps.** `dc` and `startup` run at reltol 2e-3 with a 40 ns maximum
-  step (a third to a half less CPU time at the same figures); looser
-  settings let held latches flip numerically. `quant` puts breakpoints every
-  0.2 ns around each decision, and `dc`, `startup` and `sine` every 0.1 ns
-  from 2.8 to 9.8 ns after each falling clock edge: without them ngspice
-  took the StrongARM's regeneration in one step and the step's error, not
-  the input, chose the decision. `startup` also takes time points over
-  lat's fall and the clock's rise and damped trapezoidal integration
-  (xmu 0.2), `benches/timepoints.inc`; with them its ss_hot run no longer
-  printed the Icarus shim's time reversal. In `dc` they doubled the CPU
-  time and left held latches turning at the clock's edge, so `dc` counts
-  those turns (latch_upsets) instead.
+- **Clock source and time steps.** The benches that clock the whole
+  circuit drive CLK from a PWL that repeats from the quiet part of phase 2.
+  ngspice-45's `PULSE` lost its end-of-rise breakpoint about one rise in
+  ten, and the one long step that followed turned held SR latches
+  (simulator hazard; design failures, entry "Whole circuit: held latches
+  turned at the clock's edges"). `benches/decisions.inc` adds time points
+  over each decision, timed by the circuit's own p1d and lat through
+  bench-only XSPICE gates: every 0.2 ns from p1d's fall until lat rises,
+  every 0.1 ns for 2 ns of regeneration, every 0.5 ns until 2 ns after lat
+  falls. Without them ngspice took lat's edges or the StrongARM's
+  regeneration in one step whose error chose or turned the decision. `dc`
+  runs at reltol 2e-3 with a 40 ns maximum step; `.option bypass=1` was
+  measured (22 % less CPU time) and not taken, since it moved the averaged
+  codes. `startup` keeps damped trapezoidal integration (xmu 0.2).
 - Every failure met, with its cause and fix: `doc/failures.md`. Each
   design-review finding, its severity, fix and the test or run that covers
   it: `doc/design_review.rst`.
@@ -260,7 +262,7 @@ that everything that failed stands in `signoff/pending`.
 | folder | what |
 |---|---|
 | `ip/` | one leaf cell a file, and the top `ullshaper.spice` |
-| `benches/` | plain ngspice decks: `dc`, `ota1_ac`, `ota2_ac`, `settle`, `settle_int1`, `startup`, `noise` (rows); `quant`, `clkgen`, `cosim`, `spike`, `sine` (design and review benches); `timepoints.inc` (startup's forced time points); `crossings.toml` and `offsets.py` |
+| `benches/` | plain ngspice decks: `dc`, `ota1_ac`, `ota2_ac`, `settle`, `settle_int1`, `startup`, `noise` (rows); `quant`, `clkgen`, `cosim`, `spike`, `sine` (design and review benches); `decisions.inc` (time points over each decision); `crossings.toml` and `offsets.py` |
 | `layout/` | `int1.py`, the klayout.db script that draws `int1` |
 | `rtl/` | the DWA logic and its co-simulation wrapper |
 | `model/` | the ideal loop of the architecture (`loop.py`) and the DWA pointer (`dwa.py`); the model of errors and noise is not built yet |
