@@ -124,7 +124,7 @@ xi vdd 0 inp inn x1p x1n vcm vrefp vrefn ib1 rstn
 + p1 p1b p1d p1db p2 p2b son sonb
 + son sonb son sonb 0 vdd 0 vdd 0 vdd 0 vdd son sonb son sonb int1
 * ota2's reference, so the bias block runs at its real load
-xpd ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpd ib2 ib2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * x1 load in phase 2: int2 samples x1 in phase 1 and the quantizer's summing
 * networks sit in reset during phase 2, so x1 then sees only their open
 * switches and the route (estimate)
@@ -160,7 +160,7 @@ ectp q q0 xi.tp xi.tn 0
 xb2 vdd 0 ibias2 ib1o ib2o bias
 iib2 vdd ibias2 10u
 rib2 vdd ibias2 10Meg
-xpd2 ib2o ib2o vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpd2 ib2o ib2o vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xo vdd 0 oinp osn oop oon vcm ib1o p1 p1b p2 p2b ota1
 vt oinp osp dc 0 ac 1
 cop oop osn 3p

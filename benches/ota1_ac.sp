@@ -12,10 +12,16 @@ ota1_ac: ota1 open-loop gain and its differential and common-mode loop gains in 
 * Loop gains by double injection (Tian): a voltage and a current probe at each break,
 * the differential loop broken between the summing nodes and the OTA inputs, the CMFB
 * loop between the sense caps and the sink gates (ota1's route resistor Rctl opened).
-* Prints: gain_db (open-loop differential gain at 10 Hz, integration phase), gbw_mhz
-* (its unity-gain frequency, loaded), per phase N = 1, 2 ugfN_mhz and pmN_deg
-* (differential loop), cm_ugfN_mhz and cm_pmN_deg (CMFB loop), vocmN_v (output
-* common mode); pm_deg and cm_pm_deg, the worse phase of each; idd_ua (ota1 current).
+* Open-loop gain in the integration phase also with the output held off rest by a DC
+* offset across the loop break (the loop returns it at the output): +0.3, -0.3, +0.6
+* and -0.6 V differential.
+* Prints: gain0_db (open-loop differential gain at 10 Hz, integration phase, at rest),
+* gainp3_db, gainm3_db, gainp6_db, gainm6_db (the same at +0.3, -0.3, +0.6, -0.6 V
+* differential output), gain_db (the worst of the five), gbw_mhz (unity-gain frequency
+* at rest, loaded), per phase N = 1, 2 ugfN_mhz and pmN_deg (differential loop),
+* cm_ugfN_mhz and cm_pmN_deg (CMFB loop), vocmN_v (output common mode); pm_deg and
+* cm_pm_deg, the worse phase of each; idd_ua (ota1 current). If the output common mode
+* is more than 25 mV from VCM at any operating point, it prints no figure.
 .include ../ip/ota1.spice
 .include ../ip/bias.spice
 .include ../ip/qsum.spice
@@ -130,7 +136,7 @@ vcrst crst 0 0
 xb vdda 0 ibias ib1 ib2 bias
 x1 vddo 0 inp inn outp outn vcm ib1 p1 p1b p2 p2b ota1
 * ota2's reference, so the bias block runs at its real load
-xpd ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xpd ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * ---- differential loop break: summing node (s) | probe | OTA input
 vtp inp sp dc 0 ac 0
@@ -227,6 +233,7 @@ foreach r rh0p rh0n rh1p rh1n rh2p rh2n rh3p rh3n
   alter $r resistance = 1e9
 end
 set vsup = "$&vsup"
+set cm_off = 0
 
 * 2. each phase held in turn: phase 2 (integration), then phase 1 (hold)
 foreach ph 2 1
@@ -264,9 +271,11 @@ foreach ph 2 1
   let vodm_mv = (v(outp) - v(outn))*1000
   set vocm$ph = "$&vocm"
   set idd$ph = "$&idd"
+  set vodm$ph = "$&vodm_mv"
   echo "info: phase $ph: output differential offset at the op $&vodm_mv mV"
   if abs(vocm - 0.9) gt 0.025
-    echo "ERROR: phase $ph: output common mode $&vocm V is more than 25 mV from VCM"
+    echo "cm_check: phase $ph: output common mode $&vocm V is more than 25 mV from VCM"
+    set cm_off = 1
   end
 
   * differential loop: voltage injection, then current injection
@@ -340,10 +349,55 @@ foreach ph 2 1
   let cm_pm = 180 + ph_cm
   set cm_ugf$ph = "$&cm_ugf"
   set cm_pm$ph = "$&cm_pm"
+
+  * open-loop gain with the output off rest (integration phase)
+  * A DC offset across the loop break, less the rest offset, moves the output to t/10 V.
+  * The holds return about 1 % more than the offset, so it is corrected once after the .op.
+  if $ph = 2
+    alter vtp acmag=1
+    alter vtn acmag=1
+    foreach t 3 -3 6 -6
+      if $t gt 0
+        set tag = p$t
+      else
+        let m = -$t
+        set tag = m$&m
+      end
+      let half = ($t/10 - $vodm2/1000)/2
+      let nhalf = -half
+      set half = "$&half"
+      alter vtp dc = $&half
+      alter vtn dc = $&nhalf
+      op
+      let vocm = (v(outp) + v(outn))/2
+      let vodm = v(outp) - v(outn)
+      echo "info: output at $&vodm V differential, common mode $&vocm V"
+      if abs(vocm - 0.9) gt 0.025
+        echo "cm_check: output at $&vodm V differential: common mode $&vocm V is more than 25 mV from VCM"
+        set cm_off = 1
+      end
+      let half = $half + ($t/10 - vodm)/2
+      let nhalf = -half
+      alter vtp dc = $&half
+      alter vtn dc = $&nhalf
+      ac lin 1 10 10
+      let adm_db = db((v(outp) - v(outn))/(v(inp) - v(inn)))
+      set gain$tag = "$&adm_db"
+    end
+    alter vtp dc = 0
+    alter vtn dc = 0
+    alter vtp acmag=0
+    alter vtn acmag=0
+  end
 end
 
 * 3. figures; a measure that did not run leaves its sentinel and prints ERROR
-let gain_db = $gain2
+let gain0_db = $gain2
+let gainp3_db = $gainp3
+let gainm3_db = $gainm3
+let gainp6_db = $gainp6
+let gainm6_db = $gainm6
+let gain_db = min(min(gain0_db, gainp3_db), min(gainm3_db, min(gainp6_db, gainm6_db)))
 let gbw_mhz = $gbw2/1e6
 let ugf1_mhz = $ugf1/1e6
 let ugf2_mhz = $ugf2/1e6
@@ -358,38 +412,48 @@ let cm_pm_deg = min(cm_pm1_deg, cm_pm2_deg)
 let vocm1_v = $vocm1
 let vocm2_v = $vocm2
 let idd_ua = $idd2
-if gain_db lt 0
-  echo "ERROR: open-loop gain not measured"
+* no figure at all from an operating point off VCM
+if $cm_off = 1
+  echo "cm_check: failed: the output common mode left VCM, so no figure is printed"
+else
+  if gain0_db lt 0
+    echo "ERROR: open-loop gain not measured"
+  end
+  if gbw_mhz lt 0
+    echo "ERROR: open-loop unity-gain frequency not found"
+  end
+  if min(ugf1_mhz, ugf2_mhz) lt 0
+    echo "ERROR: differential loop crossover not found"
+  end
+  if max(pm1_deg, pm2_deg) gt 900
+    echo "ERROR: differential loop phase not measured"
+  end
+  if min(cm_ugf1_mhz, cm_ugf2_mhz) lt 0
+    echo "ERROR: CMFB loop crossover not found"
+  end
+  if max(cm_pm1_deg, cm_pm2_deg) gt 900
+    echo "ERROR: CMFB loop phase not measured"
+  end
+  echo "vocm1_v = $&vocm1_v"
+  echo "vocm2_v = $&vocm2_v"
+  echo "idd_ua = $&idd_ua"
+  echo "gain0_db = $&gain0_db"
+  echo "gainp3_db = $&gainp3_db"
+  echo "gainm3_db = $&gainm3_db"
+  echo "gainp6_db = $&gainp6_db"
+  echo "gainm6_db = $&gainm6_db"
+  echo "gain_db = $&gain_db"
+  echo "gbw_mhz = $&gbw_mhz"
+  echo "ugf1_mhz = $&ugf1_mhz"
+  echo "pm1_deg = $&pm1_deg"
+  echo "ugf2_mhz = $&ugf2_mhz"
+  echo "pm2_deg = $&pm2_deg"
+  echo "cm_ugf1_mhz = $&cm_ugf1_mhz"
+  echo "cm_pm1_deg = $&cm_pm1_deg"
+  echo "cm_ugf2_mhz = $&cm_ugf2_mhz"
+  echo "cm_pm2_deg = $&cm_pm2_deg"
+  echo "pm_deg = $&pm_deg"
+  echo "cm_pm_deg = $&cm_pm_deg"
 end
-if gbw_mhz lt 0
-  echo "ERROR: open-loop unity-gain frequency not found"
-end
-if min(ugf1_mhz, ugf2_mhz) lt 0
-  echo "ERROR: differential loop crossover not found"
-end
-if max(pm1_deg, pm2_deg) gt 900
-  echo "ERROR: differential loop phase not measured"
-end
-if min(cm_ugf1_mhz, cm_ugf2_mhz) lt 0
-  echo "ERROR: CMFB loop crossover not found"
-end
-if max(cm_pm1_deg, cm_pm2_deg) gt 900
-  echo "ERROR: CMFB loop phase not measured"
-end
-echo "vocm1_v = $&vocm1_v"
-echo "vocm2_v = $&vocm2_v"
-echo "idd_ua = $&idd_ua"
-echo "gain_db = $&gain_db"
-echo "gbw_mhz = $&gbw_mhz"
-echo "ugf1_mhz = $&ugf1_mhz"
-echo "pm1_deg = $&pm1_deg"
-echo "ugf2_mhz = $&ugf2_mhz"
-echo "pm2_deg = $&pm2_deg"
-echo "cm_ugf1_mhz = $&cm_ugf1_mhz"
-echo "cm_pm1_deg = $&cm_pm1_deg"
-echo "cm_ugf2_mhz = $&cm_ugf2_mhz"
-echo "cm_pm2_deg = $&cm_pm2_deg"
-echo "pm_deg = $&pm_deg"
-echo "cm_pm_deg = $&cm_pm_deg"
 .endc
 .end

@@ -2,8 +2,9 @@
 * NMOS mirror; the sinks pull each OTA's reference current out of that OTA's own
 * PMOS reference diode (pin ib of ota1 and ota2).
 *   ib1 -> ota1 ib: 10 uA     ib2 -> ota2 ib: 2.5 uA     (12.5 uA from vdd in all)
-* Unit: nfet_01v8 W = 2, L = 4 at 2.5 uA. L = 4 keeps the copy within about 1 %
-* from the diode's 0.7 V to the 0.8..1.5 V that ib sits at over the corners.
+* Unit: nfet_01v8 W = 2, L = 4 at 2.5 uA. L = 4 keeps the copies within about 2 %
+* (ib1) and 4 % (ib2) from the diode's 0.7 V to the 0.38..0.95 V that ib sits at over
+* the corners (the OTAs' regular-Vt PMOS diodes).
 * vdd is unused here: the block draws nothing from the supply itself.
 .subckt bias vdd vss ibias ib1 ib2
 * input diode, 4 units

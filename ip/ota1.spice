@@ -2,7 +2,9 @@
 * NMOS-input folded cascode, fully differential, switched-capacitor CMFB.
 * Reference: 10 uA sunk out of ib by the bias block (PMOS wide-swing diode here).
 * Currents: tail 60 uA, each PMOS top source 60 uA, each output branch 30 uA,
-* six 10 uA bias branches; about 185 uA from vdd in all.
+* six 10 uA bias branches; about 180 uA from vdd in all.
+* The PMOS sources and cascodes are regular Vt: outp = 1.2 V at 1.62 V leaves 0.42 V for
+* a top and its cascode, where lvt PMOS lose most of their output resistance.
 * CMFB: Cc from each output to ctl, which drives the output sinks. Cr sits across
 * Cc on p1 (hold phase) and is refreshed between vcm and vbref on p2 (integration
 * phase), so the integration phase sees Cc alone. In steady state
@@ -11,14 +13,14 @@
 .subckt ota1 vdd vss inp inn outp outn vcm ib p1 p1b p2 p2b
 
 * ---- PMOS reference: wide-swing cascoded diode, its source device matched to the tops
-* 10 uA, one 10 um finger: the unit of every PMOS current source (L = 1: gds and 1/f)
-XMP0  x0   ib   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+* 10 uA, two 20 um fingers: the unit of every PMOS current source (L = 2: gds and 1/f)
+XMP0  x0   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 * cascode of the reference at the density of MP2, so v(x0) = v(fa) and the tops copy exactly
-XMP0c ib   vbpc x0  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP0c ib   vbpc x0  vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * ---- NMOS reference (vbn): 10 uA from a cascoded PMOS copy into a wide-swing diode
-XMP3  x3   ib   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XMP3c vbn  vbpc x3  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP3  x3   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XMP3c vbn  vbpc x3  vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * unit NMOS source: W = 3, L = 1 at 10 uA (Vov about 0.2 V)
 XMN4c vbn  vbnc y4  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN4  y4   vbn  vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -26,22 +28,24 @@ XMN4  y4   vbn  vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=
 * ---- CMFB reference vbref: a copy of one sink finger pair (W = 6, L = 2 at 10 uA),
 * cascoded like the sinks, on its own branch so that the refresh charge of Cr does not
 * kick the tail bias
-XMP7  x7   ib   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XMP7c vbref vbpc x7 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP7  x7   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XMP7c vbref vbpc x7 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMN5c vbref vbnc y5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN5  y5   vbref vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * ---- NMOS cascode bias vbnc: diode at about 1/5 the W/L of a cascode unit (Vth + 2 Vov)
-XMP6  x6   ib   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XMP6c vbnc vbpc x6  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP6  x6   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XMP6c vbnc vbpc x6  vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMN7  vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- PMOS cascode bias vbpc: diode at about 1/17 the W/L of a cascode unit, 10 uA.
+* ---- PMOS cascode bias vbpc: diode at about 1/13 the W/L of a cascode unit, 10 uA.
+* W/L = 3 leaves 0.17 to 0.25 V across the tops and 0.18 V or more across MP2 at
+* outp = 1.2 V over the corners.
 * Its sink copies an uncascoded mirror of ib (MP9 -> MN9), not vbn: at power-up, with
 * vbpc high every cascode is off and the bias block pulls ib low, which turns MP9 on
 * and pulls vbpc down, so the all-off state cannot hold (start-up).
-XMP5  vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMP9  vbs  ib   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+XMP5  vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMP9  vbs  ib   vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 XMN9  vbs  vbs  vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN8  vbpc vbs  vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -52,12 +56,15 @@ XMN0  tail vbn  vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=6 ad=2.61 as=3.48 pd
 * 32 fingers of 9.375 um each, drawn ABBA (common centroid) between dummies
 XMN1a fa   inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.75 nf=32 ad=42 as=43.31 pd=308.96 ps=318.62
 XMN1b fb   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.75 nf=32 ad=42 as=43.31 pd=308.96 ps=318.62
-* PMOS top sources 60 uA: 6 units; Vov about 0.22 V keeps their gm below the pair's
-XMP1a fa   ib   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
-XMP1b fb   ib   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
-* PMOS cascodes 30 uA: 3 units
-XMP2a outn vbpc fa  vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
-XMP2b outp vbpc fb  vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
+* PMOS top sources 60 uA: 6 units, Vdsat about 0.12 V, gm about the pair's. Regular Vt:
+* at 0.2 V across, a third of the lvt device's gds (10 against 34 uS at ss, -40 C)
+XMP1a fa   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
+XMP1b fb   ib   vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=2 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
+* PMOS cascodes 30 uA: 3 units of 20 um. Regular Vt for gm/gds (about 60 against 18 for
+* lvt at 0.2 V across, ss, -40 C); L = 0.5 for a lower Vdsat (0.11 V at ss, 85 C) and
+* half the gate capacitance on fa and fb
+XMP2a outn vbpc fa  vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XMP2b outp vbpc fb  vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16
 * NMOS cascodes 30 uA: 3 units
 XMN2a outn vbnc sa  vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XMN2b outp vbnc sb  vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16

@@ -531,12 +531,12 @@ def draw_ota1(layout):
     for unit in abba(12, "a", "b"):
         seq += ["ib", "fa", "ib", "vdd"] if unit == "a" else ["ib", "fb", "ib", "vdd"]
     seq += ["dummy", "vdd"]
-    t += Strip(c, 2000, prow, "p", 20000, 2000, seq, "ib").terminals
+    t += Strip(c, 2000, prow, "p", 20000, 2000, seq, "ib", lvt=False).terminals
     # ... the vbpc cascodes ...
     seq = ["fa", "vbpc", "outn", "vbpc", "fa", "vbpc", ("outn", "outp"), "vbpc", "fb", "vbpc", "outp", "vbpc",
            ("fb", "x0"), "vbpc", ("ib", "x3"), "vbpc", ("vbn", "x7"), "vbpc", ("vbref", "x6"), "vbpc", "vbnc"]
-    t += Strip(c, 86400, prow, "p", 20000, 1000, seq, "vbpc").terminals
-    t += Strip(c, 104800, prow, "p", 1200, 1000, ["vdd", "vbpc", "vbpc"], "vbpc", extend=1600).terminals
+    t += Strip(c, 86400, prow, "p", 20000, 500, seq, "vbpc", lvt=False).terminals
+    t += Strip(c, 104800, prow, "p", 3000, 1000, ["vdd", "vbpc", "vbpc"], "vbpc", lvt=False, extend=1600).terminals
     # ... and the CMFB switches, p side
     t += Strip(c, 108800, prow, "p", 840, 350, ["ra1", "p1b", ("outp", "outn"), "p1b", ("rb1", "ra2"), "p1b", "ctlc", "p1b", "rb2"],
                "p1b", extend=5600).terminals

@@ -42,10 +42,10 @@ are from the `.ci/run` of commit 3ef3443 (see Runtime) unless a line
 names another run; the commit after it changes only this file and the
 reasons in `signoff/pending`.
 
-`signoff/int1.toml`: DRC clean in KLayout and Magic, LVS matched for `int1`
-and `ota1`, planted fault 3 caught, and `int1_settle` on the extracted
-`int1` alone 89.7, 110.7, 112.2 and 86.0 ns at tt, ss_cold, ss_hot and
-ff_hot (limit 160 ns).
+`signoff/int1.toml` (run build/int1_signoff, with ota1's regular-Vt PMOS):
+DRC clean in KLayout and Magic, LVS matched for `int1` and `ota1`, planted
+fault 3 caught, and `int1_settle` on the extracted `int1` alone 89.2,
+110.0, 112.1 and 86.6 ns at tt, ss_cold, ss_hot and ff_hot (limit 160 ns).
 
 The whole modulator with `int1` extracted, `dc` (120 cycles after 24):
 
@@ -94,9 +94,11 @@ the clock's edge would pull them: a held 1 turns to 0, a held 0 to 1);
 latch_upsets 18 and 17 at -70 %, 20 and 8 at +70 %; swing 0.222, 0.367, 0.348 and 0.337 V; 3, 2, 6 and 0
 wrong decisions (54 to 90 mV). So swing_mc holds and track_mc fails.
 
-Other rows at tt, ss_cold, ss_hot and ff_hot: ota1 gain 69.0, 67.9, 65.4
-and 69.3 dB, worse phase margin 76.7, 76.2, 81.2 and 72.7 deg; ota2 gain
-65.6, 65.6, 62.3 and 65.1 dB, margin 85.1, 86.2, 90.5 and 80.7 deg;
+Other rows at tt, ss_cold, ss_hot and ff_hot: ota1 gain, the worst of rest
+and ±0.3 and ±0.6 V differential output, 72.9, 70.8, 67.0 and 72.9 dB,
+worse phase margin 77.0, 73.5, 82.0 and 74.5 deg (extracted ota1, `signoff
+sim` runs build/ota1_ac_ext_*); ota2 gain 66.4, 66.0, 64.3 and 65.5 dB,
+margin 83.1, 80.0, 89.5 and 81.2 deg (runs build/ota2_ac_*);
 `settle` (extracted `int1`, with the top's wire loads on x1 and x2) 77.9,
 107.1, 104.7 and 70.6 ns, but at ff_hot the step is 0.488 V, outside the
 0.49 to 0.51 V the bench demands, so that run counts as no value (the
@@ -105,8 +107,10 @@ step of the extracted int1 short by 2 %"); `startup` t_us 0 at every corner, x1'
 common mode 17.0, 15.4, 16.6 and 18.7 mV off VCM at the end (limit 25 mV),
 mean code within 0.53 % of span of its ideal, no time reversal; power at tt
 0.434 mW; `noise` (stretch row, limit 25 µVrms) 28.4, 23.6, 29.9 and 32.3
-µVrms. Faults: the DWA pointer fault fails `logic_bench`; with VCM and the
-bias reference swapped on ota1's CMFB refresh caps, `startup` fails at every corner (t_us 21, the run length), and signoff counts it caught.
+µVrms. Faults: the DWA pointer fault fails `logic_bench`. With VCM and the
+bias reference swapped on ota1's CMFB refresh caps, the output common mode in
+`ota1_ac` sits 0.27 to 0.46 V below VCM, the bench prints no figure, and
+`ota1_gain` fails at every corner (faulted half of run build/faults_run).
 
 Outside CI (`make mismatch`, `make crossings`, 2026-12-24): each
 comparator's untrimmed offset referred to y has a sigma of 32.1 to 40.6 mV
@@ -156,7 +160,7 @@ with junction areas; sizes are explained beside the devices. `int1`, with
 
 | cell | what it is |
 |---|---|
-| `ota1` | NMOS-input (lvt) folded cascode, fully differential, switched-capacitor CMFB; about 186 µA |
+| `ota1` | NMOS-input (lvt) folded cascode with regular-Vt PMOS sources and cascodes, fully differential, switched-capacitor CMFB; about 181 µA |
 | `int1` | first integrator: `ota1`, Cs1 = 4 Cu, 4 DAC units Cu, Ci1 = 8 Cu per side (Cu = 375 fF cap_mim_m3_1), bottom-plate sampling, reset across Ci1; each DAC unit reaches VREFP through a PMOS and VREFN through an NMOS, sized with the PMOS-led Cs1 switch for one time constant |
 | `ota2`, `int2` | the same OTA at a quarter of the current; Cs2 = Ci2 = 250 fF |
 | `qsum` | one comparator's passive summing network, Cq x (1, 4, 2, 1), Cq = 25 fF; top plates reset to VCM on p1 and sampled as it falls, bottom plates on u, x1, x2 and the taps until p1d falls and on VCM after, so the comparator decides on driven caps |

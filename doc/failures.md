@@ -400,3 +400,26 @@ the fix. Newest last.
   50 ohm source against the ladder's 45 uA. The couplings of the entry
   above move x1 by a few mV a cycle and may be part of the rest.
 - Status: open, listed (key `ullshaper:spec:int1_settle`).
+
+## ota1: gain lost at 0.6 V differential output
+- Failed: ota1's open-loop gain at ss_cold was 68.0 dB at rest but 57.3 dB
+  at ±0.6 V differential output, and 44 dB at ss_hot (`ota1_ac` with the
+  output held off rest, schematic). ota2 fell the same way, to 43.5 dB at
+  ss_hot. The gain row had read the value at rest only.
+- Cause: at outp = 1.2 V and a 1.62 V supply the PMOS top and its cascode
+  share 0.42 V. The lvt PMOS keep their output resistance only with about
+  0.3 V across them (a top at 60 uA has 34 uS at 0.2 V and 11 uS at 0.3 V
+  at ss, -40 C), and MP2 was left with 0.15 V against a Vdsat of 0.11 V.
+  Moving headroom from the tops to the cascodes with the vbpc diode alone
+  gave at most 59 dB at ss_cold, because the tops then lost theirs.
+- Fix: the PMOS sources and cascodes of both OTAs are regular Vt, which
+  keep about three times the output resistance of the lvt devices at 0.2 V
+  across. The cascodes are L = 0.5 for a lower Vdsat and half the gate
+  capacitance on the folding nodes, and the vbpc diode is W/L = 3, which
+  puts 0.17 to 0.25 V across the tops. The worst gain over ±0.6 V is now
+  67.2 dB for ota1 and 64.3 dB for ota2 (ss_hot). At L = 1 the regular
+  cascodes had cut ota1's phase margin at ss_cold from 77 to 66 degrees,
+  and at L = 0.5 it is 73.5 degrees.
+- The reference node ib now sits at 0.38 to 0.95 V instead of 0.83 to
+  1.56 V over the corners, and ota1 draws about 2 % less, from the bias
+  block's copy at the lower drain voltage.
