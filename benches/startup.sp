@@ -36,6 +36,18 @@ vclk0 clk1 0 pwl(0 0 {t0} 0 {t0+1n} 1 {t0+per/2} 1 {t0+per/2+1n} 0
 bclk clks 0 v = v(vdds) * v(clk1)
 rclk clks clk 50
 .include decisions.inc
+* Time points every 0.1 ns for 4 ns from each clock rise, where the logic
+* takes lclk and answers (a PWL that wraps in the quiet part of phase 2, as the
+* clock does). Without them the run at tt aborted at 13.1 us with a time step
+* too small on a DWA output bridge: the co-simulation had fallen behind during
+* the ramp, when p1 and the preset latches crossed the bridge's threshold
+* slowly (doc/failures.md).
+vbkr bkr 0 pwl(0 0 {t0} 0
++ {t0+0.1n} 1 {t0+0.2n} 0 {t0+0.3n} 1 {t0+0.4n} 0 {t0+0.5n} 1 {t0+0.6n} 0 {t0+0.7n} 1 {t0+0.8n} 0 {t0+0.9n} 1 {t0+1.0n} 0 {t0+1.1n} 1 {t0+1.2n} 0 {t0+1.3n} 1 {t0+1.4n} 0 {t0+1.5n} 1 {t0+1.6n} 0 {t0+1.7n} 1 {t0+1.8n} 0 {t0+1.9n} 1 {t0+2.0n} 0 {t0+2.1n} 1 {t0+2.2n} 0 {t0+2.3n} 1 {t0+2.4n} 0 {t0+2.5n} 1 {t0+2.6n} 0 {t0+2.7n} 1 {t0+2.8n} 0 {t0+2.9n} 1 {t0+3.0n} 0 {t0+3.1n} 1 {t0+3.2n} 0 {t0+3.3n} 1 {t0+3.4n} 0 {t0+3.5n} 1 {t0+3.6n} 0 {t0+3.7n} 1 {t0+3.8n} 0 {t0+3.9n} 1 {t0+4.0n} 0
++ {t0+per/2} 0 {t0+per} 0
++ {t0+per+0.1n} 1 {t0+per+0.2n} 0 {t0+per+0.3n} 1 {t0+per+0.4n} 0 {t0+per+0.5n} 1 {t0+per+0.6n} 0 {t0+per+0.7n} 1 {t0+per+0.8n} 0 {t0+per+0.9n} 1 {t0+per+1.0n} 0 {t0+per+1.1n} 1 {t0+per+1.2n} 0 {t0+per+1.3n} 1 {t0+per+1.4n} 0 {t0+per+1.5n} 1 {t0+per+1.6n} 0 {t0+per+1.7n} 1 {t0+per+1.8n} 0 {t0+per+1.9n} 1 {t0+per+2.0n} 0 {t0+per+2.1n} 1 {t0+per+2.2n} 0 {t0+per+2.3n} 1 {t0+per+2.4n} 0 {t0+per+2.5n} 1 {t0+per+2.6n} 0 {t0+per+2.7n} 1 {t0+per+2.8n} 0 {t0+per+2.9n} 1 {t0+per+3.0n} 0 {t0+per+3.1n} 1 {t0+per+3.2n} 0 {t0+per+3.3n} 1 {t0+per+3.4n} 0 {t0+per+3.5n} 1 {t0+per+3.6n} 0 {t0+per+3.7n} 1 {t0+per+3.8n} 0 {t0+per+3.9n} 1 {t0+per+4.0n} 0
++ {t0+1.5*per} 0) r={t0+per/2}
+rbkr bkr 0 1meg
 vrst0 rst1 0 pwl(0 0 {tramp+1u} 0 {tramp+1u+1n} 1)
 brst rsts 0 v = v(vdds) * v(rst1)
 rrst rsts rst_n 50

@@ -230,8 +230,9 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
      - high
      - Every bench that clocks the whole circuit (``dc``, ``sine``,
        ``startup``, ``overload``, ``spike``) drives CLK from a PWL that
-       repeats from 100 ns after the clock falls; ``startup`` no longer
-       needs points at the clock's rise.
+       repeats from 100 ns after the clock falls. ``startup`` keeps points
+       at the clock's rise, for the co-simulation during the supply ramp
+       (design failures, entry on ``startup``).
      - ``dc`` prints latch_upsets at every corner and on both draws;
        rows track_tt, track and track_mc.
    * - R20
@@ -259,8 +260,8 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
      - Time points timed by the circuit (fine points only over lat's rise
        and 2 ns of regeneration), Magic's netlist with each device's
        fingers merged (101 transistors), the CMFB fault aimed at
-       ``ota1_ac``, ``startup`` 20.5 µs after the ramp without the clock-rise
-       points, ``dc`` from 16.5 cycles after a 1 µs reset. A ``dc`` run at
+       ``ota1_ac``, ``startup`` 20.5 µs after the ramp, ``dc`` from 16.5
+       cycles after a 1 µs reset. A ``dc`` run at
        tt went from about 1,000 to about 400 CPU-seconds. ``bypass=1``
        measured and not taken (it moved the codes).
      - ``time bash .ci/run``, user plus sys, on a clean clone, with the CPU

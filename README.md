@@ -256,7 +256,9 @@ that everything that failed stands in `signoff/pending`.
   regeneration in one step whose error chose or turned the decision. `dc`
   runs at reltol 2e-3 with a 40 ns maximum step; `.option bypass=1` was
   measured (22 % less CPU time) and not taken, since it moved the averaged
-  codes. `startup` keeps damped trapezoidal integration (xmu 0.2).
+  codes. `startup` keeps damped trapezoidal integration (xmu 0.2) and adds
+  points for 4 ns after each clock rise, where the logic answers lclk: without
+  them d_cosim fell behind during the supply ramp and the run at tt aborted.
 - Every failure met, with its cause and fix: `doc/failures.md`. Each
   design-review finding, its severity, fix and the test or run that covers
   it: `doc/design_review.rst`.

@@ -382,8 +382,8 @@ the fix. Newest last.
   repeats from 100 ns after the clock falls, in the quiet part of phase 2.
   Every rise then starts with a short step. latch_upsets is 0 in the
   runs of the entry "Decision points: a fixed ladder, then one started too
-  late", and `startup` at ss_hot, with no points at the clock's rise and
-  no longer any time reversal, settled at 0 us (sim run build/exp/su_sshot).
+  late". `startup` keeps points at the clock's rise for another reason
+  (entry "startup: the co-simulation fell behind during the supply ramp").
 
 ## int1 layout: clock couplings onto one top plate
 - Found (read from the extracted netlist of `signoff extract`, 2026-12-24;
@@ -473,3 +473,26 @@ the fix. Newest last.
 - The reference node ib now sits at 0.38 to 0.95 V instead of 0.83 to
   1.56 V over the corners, and ota1 draws about 2 % less, from the bias
   block's copy at the lower drain voltage.
+
+## startup: the co-simulation fell behind during the supply ramp
+- Failed: `startup` at tt, in the sign-off run of this head before its
+  commit (time points timed by p1d and lat, no points at the clock's rise):
+  ngspice aborted at 13.1 us with "Timestep too small" on a DWA output
+  bridge, and the run gave no value. The run printed "XSPICE time is behind
+  vtime" at 5.12 us, when the supply passed 0.92 V.
+- Cause: at that moment p1 (lclk) and the two latches that RST_N presets
+  high follow the supply across the input bridge's fixed threshold (half
+  the final VDD) in a long step. d_cosim then accepted an analog time behind
+  the time that Icarus had reached, and the logic's outputs were scheduled
+  out of step with the analog side; a later output bridge ramp collapsed the
+  time step. The same message stands in three of four earlier `startup` runs
+  that settled normally, so whether it ends in an abort depends on the
+  steps that follow. Runs at tt of three variants (sim runs
+  build/exp/x_su1 to x_su3): as committed, aborted; with time points every
+  0.1 ns for 4 ns after each clock rise, where the logic takes lclk and
+  answers, t_us 0; with the earlier fixed ladder after the clock's fall,
+  t_us 0.
+- Fix: `startup` keeps the points over lat and adds the points at the
+  clock's rise (a PWL that wraps in phase 2, as the clock does), as it had
+  before the clock became a PWL. `dc` needs none: its logic leaves reset
+  with the supply already up.
