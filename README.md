@@ -35,121 +35,125 @@ so NTF = (1 - z^-1)^2 and STF = 1.
 
 ## Results
 
-The head does not pass its sign-off: the whole modulator misses rows
-`track_tt`, `track`, `swing` and `track_mc`, and `int1_settle` gives no value
-at ff_hot, each listed with its figures in `signoff/pending`. Figures below
-are from the `.ci/run` of commit 3ef3443 (see Runtime) unless a line
-names another run; the commit after it changes only this file and the
-reasons in `signoff/pending`.
+The head does not pass its sign-off. In the whole modulator, rows
+`track_tt` and `track` miss at -70 % (1.04 % at tt and ss_hot, 1.25 % at
+ff_hot, limit 1 %), and `int1_settle` gives no value at ff_hot. Both come
+from the drawn `int1`'s unequal clock couplings onto its top plates (design
+review R17), which the next layout is to remove. The model's rows, the
+flow's rows and the CI cost are not met yet. Each is listed with its
+figures in `signoff/pending`. Figures below are from the `.ci/run` of
+commit ff735b5 (see Runtime) unless a line names another run; the commit
+after it changes only this file and the reasons in `signoff/pending`.
 
-`signoff/int1.toml` (run build/int1_signoff, with ota1's regular-Vt PMOS):
-DRC clean in KLayout and Magic, LVS matched for `int1` and `ota1`, planted
-fault 3 caught, and `int1_settle` on the extracted `int1` alone 89.2,
-110.0, 112.1 and 86.6 ns at tt, ss_cold, ss_hot and ff_hot (limit 160 ns).
+`signoff/int1.toml`: SIGNOFF PASS. DRC clean in KLayout and Magic, LVS
+matched for `int1` and `ota1`, planted fault 3 caught, and `int1_settle` on
+the extracted `int1` alone 89.2, 108.1, 110.8 and 87.5 ns at tt, ss_cold,
+ss_hot and ff_hot (limit 160 ns).
 
-The whole modulator with `int1` extracted, `dc` (120 cycles after 24):
+The whole modulator with `int1` extracted (fingers merged), `dc` over 120
+cycles from 16.5 cycles after reset. "Overlap" is the worst overlap between
+the y values that one comparator decided low and those it decided high, a
+check of the decisions that its own offset does not enter. "Run time" is
+the wall time of the run, one ngspice thread among eight runs on eight
+cores, which is about its CPU time.
 
-| corner, input | err_pct | swing_v | sampled swing | wrong decisions (worst, mV) | latch_upsets |
+| corner, input | err_pct | swing_v | sampled swing | wrong decisions (worst, mV) | overlap (mV) | latch_upsets | run time (s) |
+|---|---|---|---|---|---|---|---|
+| tt, -70 % | 1.04 % | 0.348 V | 0.211 V | 0 (9) | 1.5 | 0 | 353 |
+| tt, 0 | 0.83 % | 0.465 V | 0.223 V | 0 (28) | 0.0 | 0 | 345 |
+| tt, +70 % | 0.62 % | 0.341 V | 0.207 V | 0 (7) | 0.0 | 0 | 436 |
+| tt, -70 %, draw 1 | 0.83 % | 0.217 V | 0.157 V | 0 (45) | 0.0 | 0 | 350 |
+| tt, -70 %, draw 2 | 0.83 % | 0.332 V | 0.167 V | 0 (14) | 0.0 | 0 | 337 |
+| tt, +70 %, draw 1 | 0.62 % | 0.392 V | 0.235 V | 1 (50) | 6.9 | 0 | 370 |
+| tt, +70 %, draw 2 | 0.42 % | 0.337 V | 0.188 V | 0 (16) | 0.0 | 0 | 359 |
+| ss_cold, -70 % | 0.83 % | 0.305 V | 0.197 V | 0 (3) | 0.0 | 0 | 481 |
+| ss_cold, 0 | 0.62 % | 0.265 V | 0.210 V | 0 (4) | 0.7 | 0 | 480 |
+| ss_cold, +70 % | 0.42 % | 0.280 V | 0.187 V | 0 (0) | 0.0 | 0 | 515 |
+| ss_hot, -70 % | 1.04 % | 0.348 V | 0.200 V | 0 (8) | 0.0 | 0 | 480 |
+| ss_hot, 0 | 0.62 % | 0.287 V | 0.217 V | 0 (10) | 0.0 | 0 | 438 |
+| ss_hot, +70 % | 0.42 % | 0.353 V | 0.213 V | 0 (8) | 0.0 | 0 | 447 |
+| ff_hot, -70 % | 1.25 % | 0.391 V | 0.196 V | 0 (15) | 0.0 | 0 | 407 |
+| ff_hot, 0 | 0.83 % | 0.296 V | 0.182 V | 0 (12) | 0.0 | 0 | 383 |
+| ff_hot, +70 % | 0.83 % | 0.366 V | 0.211 V | 0 (14) | 0.0 | 0 | 372 |
+
+Every decision at the four corners agrees with y within 28 mV of the ideal
+threshold (the comparators' in-loop offset at tt), with no overlap over
+1.5 mV and no latch turned between decision and logic. The averaged codes
+all read low, by 2 to 6 in 120 cycles: the drawn `int1`'s unequal clock
+couplings put an input offset of some 0.6 to 0.8 % of span on the loop
+(review R17), and at -70 % at tt, ss_hot and ff_hot that takes `track`
+over 1 %. On the two mismatch draws (rows `track_mc` and `swing_mc`, met)
+the comparators carry their untrimmed random offsets (a sigma of 32 to
+41 mV referred to y): draw 1 at +70 % decided once 50 mV against the ideal
+threshold, with an overlap of 6.9 mV, so that decision was the comparator's
+offset and not a turned latch.
+
+Other rows at tt, ss_cold, ss_hot and ff_hot:
+
+| row | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| tt, -70 % | 0.21 % | 0.309 V | 0.219 V | 0 (4) | 8 |
-| tt, 0 | 0.21 % | 0.303 V | 0.216 V | 0 (2) | 5 |
-| tt, +70 % | 2.08 % | 0.348 V | 0.221 V | 0 (6) | 5 |
-| ss_cold, -70 % | 0.21 % | 0.509 V | 0.509 V | 1 (1158) | 11 |
-| ss_cold, 0 | 1.04 % | 0.519 V | 0.326 V | 6 (839) | 14 |
-| ss_cold, +70 % | 2.08 % | 0.969 V | 0.954 V | 6 (3088) | 10 |
-| ss_hot, -70 % | 0.62 % | 0.332 V | 0.183 V | 0 (9) | 0 |
-| ss_hot, 0 | 0.42 % | 0.300 V | 0.213 V | 0 (10) | 0 |
-| ss_hot, +70 % | 0.42 % | 0.474 V | 0.413 V | 1 (399) | 0 |
-| ff_hot, -70 % | 1.04 % | 0.371 V | 0.201 V | 0 (12) | 0 |
-| ff_hot, 0 | 1.04 % | 0.333 V | 0.216 V | 0 (17) | 0 |
-| ff_hot, +70 % | 0.62 % | 0.372 V | 0.197 V | 0 (13) | 0 |
+| ota1 gain, worst of rest, ±0.3 and ±0.6 V output (dB) | 72.9 | 70.8 | 67.1 | 72.9 | >= 60 |
+| ota1 gain at rest (dB) | 74.1 | 72.6 | 72.2 | 74.3 | |
+| ota1 phase margin, worse phase (deg) | 77.0 | 73.5 | 82.0 | 74.5 | >= 60 |
+| ota1 CMFB phase margin (deg) | 91.2 | 97.7 | 93.6 | 89.6 | >= 45 |
+| ota2 gain, worst over the swing (dB) | 66.4 | 66.0 | 64.3 | 65.5 | |
+| ota2 phase margin (deg) | 83.1 | 80.0 | 89.6 | 81.2 | >= 60 |
+| ota2 CMFB phase margin (deg) | 91.2 | 103.3 | 98.6 | 89.3 | >= 45 |
+| `settle`, extracted `int1` with the top's wire loads (ns) | 78.1 | 105.3 | 104.0 | no value (step 0.488 V) | <= 160 |
+| `startup` t_us | 0 | 0 | 0 | 0 | <= 20 |
+| x1 common mode off VCM at the end of `startup` (mV) | 17.2 | 16.6 | 17.5 | 17.1 | 25 |
+| `noise`, stretch row (µVrms, estimate from .noise) | 28.8 | 23.7 | 29.9 | 32.8 | <= 25 |
 
-Mean code against the ideal one, in codes over the 120 cycles: tt +1, -1,
--10; ss_cold -1, -5, -10; ss_hot -3, -2, -2; ff_hot -5, -5, -3 (at -70 %,
-0, +70 %). One code in 120 is 0.21 % of span; the limit is 1 %.
+`settle` demands a step of 0.49 to 0.51 V, and the extracted `int1` steps
+by 0.488 V at ff_hot (0.490 to 0.492 V elsewhere; the schematic's 0.497 V),
+which review R17 ties to the same couplings. Power at tt is 0.424 mW
+(limit 1.1 mW). Faults: the DWA pointer fault fails `logic_bench`; with VCM
+and the bias reference swapped on ota1's CMFB refresh caps, the output
+common mode in `ota1_ac` leaves VCM, the bench prints no gain, and
+`ota1_gain` fails at every corner, which signoff counts as caught.
 
-Why the codes run low. Private runs that saved every comparator
-(build/pgA, extracted `int1`, and build/pgB, schematic, both tt, +70 %)
-show that the DAC applied the comparators' decisions and the loop's charge
-balanced on them (decisions averaged 3.383 and 3.408 against the ideal
-3.400), but a comparator's SR latch, holding its decision, turned 7 and 10
-times in one long time step across the clock's rising edge, before the
-logic read it; DOUT and the DWA pointer then took the turned
-word. latch_upsets in the table counts the cycles whose DOUT differs from
-the count of the decision before it: 5 to 14 at tt and ss_cold, none at
-ss_hot and ff_hot. Turns go both ways, so at -70 % and 0 at tt they
-largely cancel; at ss_hot (up to 3 codes low) and ff_hot (up to 5) the
-error is in the decisions themselves, cause not found. It is a numerical
-fault of ngspice's time steps, not cured yet (design failures, entry
-"Whole circuit: held latches turned at the clock's edges"). At ss_cold
-the decisions themselves are also about 2 % low at +70 % (x1 moves 8.4 mV
-a cycle less than b1 (u - v)), cause not found, and 1 to 6 decisions in
-120 are wrong with thermometer codes out of order, which takes x2 to 0.97 V
-at +70 %; so swing fails there.
+Outside CI (`make mismatch`, `make crossings`, 2026-12-24, before this
+head's changes to `ota1`): each comparator's untrimmed offset referred to y
+has a sigma of 32.1 to 40.6 mV over 20 draws (document "Comparator offsets
+over mismatch"), and every block bench held its rows at the seven extra
+corners except `settle`, whose step of the extracted `int1` is 0.4879 to
+0.4890 V where capacitors are low (document "Crossings: corners outside the
+sign-off"). A `make crossings` run of `ota1_ac` alone with the new `ota1`
+gave 67.0 to 74.1 dB at those corners.
 
-Rows `track_mc` and `swing_mc` (`dc` at -70 % and +70 % on 2 fixed-seed
-mismatch draws at tt): err_pct 5.00 and 2.92 % at -70 %, 5.42
-and 2.08 % at +70 %, the codes pulled toward mid-scale (as latch turns at
-the clock's edge would pull them: a held 1 turns to 0, a held 0 to 1);
-latch_upsets 18 and 17 at -70 %, 20 and 8 at +70 %; swing 0.222, 0.367, 0.348 and 0.337 V; 3, 2, 6 and 0
-wrong decisions (54 to 90 mV). So swing_mc holds and track_mc fails.
-
-Other rows at tt, ss_cold, ss_hot and ff_hot: ota1 gain, the worst of rest
-and ±0.3 and ±0.6 V differential output, 72.9, 70.8, 67.0 and 72.9 dB,
-worse phase margin 77.0, 73.5, 82.0 and 74.5 deg (extracted ota1, `signoff
-sim` runs build/ota1_ac_ext_*); ota2 gain 66.4, 66.0, 64.3 and 65.5 dB,
-margin 83.1, 80.0, 89.5 and 81.2 deg (runs build/ota2_ac_*);
-`settle` (extracted `int1`, with the top's wire loads on x1 and x2) 77.9,
-107.1, 104.7 and 70.6 ns, but at ff_hot the step is 0.488 V, outside the
-0.49 to 0.51 V the bench demands, so that run counts as no value (the
-schematic `int1` steps by 0.497 V at tt; design failures, entry "settle:
-step of the extracted int1 short by 2 %"); `startup` t_us 0 at every corner, x1's
-common mode 17.0, 15.4, 16.6 and 18.7 mV off VCM at the end (limit 25 mV),
-mean code within 0.53 % of span of its ideal, no time reversal; power at tt
-0.434 mW; `noise` (stretch row, limit 25 µVrms) 28.4, 23.6, 29.9 and 32.3
-µVrms. Faults: the DWA pointer fault fails `logic_bench`. With VCM and the
-bias reference swapped on ota1's CMFB refresh caps, the output common mode in
-`ota1_ac` sits 0.27 to 0.46 V below VCM, the bench prints no figure, and
-`ota1_gain` fails at every corner (faulted half of run build/faults_run).
-
-Outside CI (`make mismatch`, `make crossings`, 2026-12-24): each
-comparator's untrimmed offset referred to y has a sigma of 32.1 to 40.6 mV
-over 20 draws (document "Comparator offsets over mismatch"), and every block
-bench held its rows at the seven extra corners except `settle`, whose step
-of the extracted `int1` is 0.4879 to 0.4890 V where capacitors are low
-(document "Crossings: corners outside the sign-off").
-
-## Runtime (review findings R4 and R16)
+## Runtime (review findings R4, R16 and R22)
 
 CI is budgeted in CPU time (user plus sys of `time bash .ci/run`), since a CI
-machine may have 2 cores: at most 150 CPU-minutes on a machine as slow as the
-one that took 239 CPU-minutes for commit 83864de.
+machine may have 2 cores: at most 150 CPU-minutes.
 
-| run (this machine, 8 cores, 2026-12-23) | wall | CPU (user + sys) |
+| run (this machine, 8 cores) | wall | CPU (user + sys) |
 |---|---|---|
-| `.ci/run` of 83864de, clean clone, with other work on the machine; one `dc` run hit its 20-minute time-out | 34 min 37 s | 146.6 min |
-| the same, second run, also under load; its four `settle` runs were cut short | 36 min 13 s | 169.0 min |
-| `.ci/run` of 004331c: not measured to its end (the session stopped during its `dc` runs) | — | — |
-| `signoff run signoff/ullshaper.toml` of this head before its commit, machine otherwise idle (spec 78 min, faults 11 min) | 89 min 12 s | 540.5 min |
-| `.ci/run` of commit 21f98c7, clean clone, empty HOME, machine otherwise idle: int1 SIGNOFF PASS, ullshaper SIGNOFF OPEN, exit 0 | 82 min 26 s | 537.4 min |
-| `.ci/run` of commit 3ef3443, clean clone, empty HOME, machine otherwise idle (2026-12-24): make test 16 passed, int1 SIGNOFF PASS, ullshaper SIGNOFF OPEN (spec 4258 s, faults 965 s), exit 0 | 87 min 57 s | 567.9 min |
+| `.ci/run` of commit 3ef3443, clean clone, empty HOME, machine otherwise idle (2026-12-24): int1 SIGNOFF PASS, ullshaper SIGNOFF OPEN, exit 0 | 87 min 57 s | 567.9 min |
+| `signoff run signoff/ullshaper.toml` of this head's work tree before its last bench change, three other `startup` runs beside it (its own `startup` at tt aborted, see design failures) | 25 min 19 s | 168.4 min |
+| `.ci/run` of commit ff735b5, clean clone, empty HOME, machine otherwise idle (2026-12-24): make test 88 passed, int1 SIGNOFF PASS, ullshaper SIGNOFF OPEN (spec 1214 s, faults 102 s), exit 0 | 22 min 38 s | 156.0 min |
 
-- One `dc` point (tt, +70 %) of the schematic int1 at the deck's earlier
-  tolerance: 415 CPU-seconds; at reltol 2e-3 with a 40 ns maximum step
-  263 CPU-seconds (private runs under build/lead/tol).
-- With the extracted int1 every `dc` point costs about twice that (over
-  9 CPU-minutes in the CI run of 004331c), and the breakpoints every 0.1 ns
-  over each decision add about 80 % (7.3 against 4.1 minutes for 64 cycles
-  at ss_hot, private runs build/priv11 and priv9): with 8 runs at once
-  each `dc` point took about 30 minutes of wall time and over 17 CPU-minutes
-  in the run above. The 150 CPU-minute budget is not met (see
-  `signoff/pending`, key `ci_cost`); the `dc` and `startup` time-outs are
-  60 minutes each. `startup` with its time points over lat's fall and the
-  clock's rise took about 28 CPU-minutes a run in `signoff sim` runs with
-  nine runs on the machine; in the CI run of 3ef3443 the faults (4 such
-  runs with planted fault 2) took 965 s of wall time.
-- `startup` 141 to 152 CPU-seconds a run, `settle` 45 to 49, the AC benches
-  40 to 67, `noise` 19 to 25 (schematic int1, runs under build/benches).
+Run time of each simulation in the `.ci/run` above (wall time of one
+ngspice thread among eight runs on eight cores, about its CPU time):
+
+| bench | runs | each (s) | total (CPU-min) |
+|---|---|---|---|
+| `dc`, 4 corners x 3 inputs | 12 | 345 to 515 | 85.6 |
+| `dc`, 2 draws x 2 inputs at tt | 4 | 337 to 370 | 23.6 |
+| `startup` | 4 | 327 to 460 | 25.2 |
+| `ota1_ac` (extracted ota1) | 4 | 94 to 104 | 6.6 |
+| `ota2_ac`, `settle`, `noise` | 12 | 36 to 48 | 8.3 |
+| faults (`ota1_ac` with fault 2 at 4 corners, the logic bench) | | | 1.7 (wall) |
+| `int1.toml` (DRC, LVS, PEX, `settle` at 4 corners, fault 3) | | | under 1 (wall) |
+
+The 150 CPU-minute budget is not met (key `ci_cost` in `signoff/pending`).
+The 16 `dc` runs are most of it. Each costs 340 to 520 s, against about
+1,000 s before this head: its time points now follow the circuit's own p1d
+and lat (fine points over about 2 ns of regeneration instead of a fixed
+7 ns ladder), and the extracted `int1` has its fingers merged (101
+transistors instead of 239, about a fifth less CPU time). `.option
+bypass=1` would save another fifth but moved the averaged code at +70 % by
+one in 120 at each corner, so it is not taken. On a 2-core machine the whole run
+takes about half its CPU time in wall time, inside CI's 120 minutes.
 
 ## Blocks
 
@@ -269,7 +273,7 @@ that everything that failed stands in `signoff/pending`.
 |---|---|
 | `ip/` | one leaf cell a file, and the top `ullshaper.spice` |
 | `benches/` | plain ngspice decks: `dc`, `ota1_ac`, `ota2_ac`, `settle`, `settle_int1`, `startup`, `noise` (rows); `quant`, `clkgen`, `cosim`, `spike`, `sine` (design and review benches); `decisions.inc` (time points over each decision); `crossings.toml` and `offsets.py` |
-| `layout/` | `int1.py`, the klayout.db script that draws `int1` |
+| `layout/` | `int1.py`, the klayout.db script that draws `int1`; `merge_fingers.py`, which folds the fingers of Magic's netlist of `int1` back into devices |
 | `rtl/` | the DWA logic and its co-simulation wrapper |
 | `model/` | the ideal loop of the architecture (`loop.py`) and the DWA pointer (`dwa.py`); the model of errors and noise is not built yet |
 | `signoff/` | `ullshaper.toml` (kind models), `int1.toml` (kind analog), the locked limits copies, `pending` |
