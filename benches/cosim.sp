@@ -16,7 +16,11 @@ Vdd vdd 0 {vdd}
 * dacdrv supplies of their own, for their currents
 Vddd vddd 0 {vdd}
 Vddb vddb 0 {vdd}
-Vclk clks 0 pulse(0 {vdd} 100n 1n 1n {tclk/2-1n} {tclk})
+* the clock as the whole-circuit benches drive it: a PWL that repeats from the
+* quiet part of phase 2 (PULSE can lose the breakpoint at the end of a rise)
+Vclk clks 0 pwl(0 0 100n 0 101n {vdd} {100n+tclk/2} {vdd} {101n+tclk/2} 0
++ {200n+tclk/2} 0 {100n+tclk} 0 {101n+tclk} {vdd} {100n+1.5*tclk} {vdd}
++ {101n+1.5*tclk} 0 {200n+1.5*tclk} 0) r={200n+tclk/2}
 Rclk clks clk 50
 
 Xclk vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db p2r p2rb lat clkgen
