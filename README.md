@@ -42,8 +42,9 @@ from the drawn `int1`'s unequal clock couplings onto its top plates (design
 review R17), which the next layout is to remove. The model's rows, the
 flow's rows and the CI cost are not met yet. Each is listed with its
 figures in `signoff/pending`. Figures below are from the `.ci/run` of
-commit ff735b5 (see Runtime) unless a line names another run; the commit
-after it changes only this file and the reasons in `signoff/pending`.
+commit ff735b5 (see Runtime) unless a line names another run; the commits
+after it change only this file, the reasons in `signoff/pending` and the
+clock source of the design bench `cosim`, which CI does not run.
 
 `signoff/int1.toml`: SIGNOFF PASS. DRC clean in KLayout and Magic, LVS
 matched for `int1` and `ota1`, planted fault 3 caught, and `int1_settle` on
