@@ -43,9 +43,17 @@ rclk clks clk 50
 * the ramp, when p1 and the preset latches crossed the bridge's threshold
 * slowly (doc/failures.md).
 vbkr bkr 0 pwl(0 0 {t0} 0
-+ {t0+0.1n} 1 {t0+0.2n} 0 {t0+0.3n} 1 {t0+0.4n} 0 {t0+0.5n} 1 {t0+0.6n} 0 {t0+0.7n} 1 {t0+0.8n} 0 {t0+0.9n} 1 {t0+1.0n} 0 {t0+1.1n} 1 {t0+1.2n} 0 {t0+1.3n} 1 {t0+1.4n} 0 {t0+1.5n} 1 {t0+1.6n} 0 {t0+1.7n} 1 {t0+1.8n} 0 {t0+1.9n} 1 {t0+2.0n} 0 {t0+2.1n} 1 {t0+2.2n} 0 {t0+2.3n} 1 {t0+2.4n} 0 {t0+2.5n} 1 {t0+2.6n} 0 {t0+2.7n} 1 {t0+2.8n} 0 {t0+2.9n} 1 {t0+3.0n} 0 {t0+3.1n} 1 {t0+3.2n} 0 {t0+3.3n} 1 {t0+3.4n} 0 {t0+3.5n} 1 {t0+3.6n} 0 {t0+3.7n} 1 {t0+3.8n} 0 {t0+3.9n} 1 {t0+4.0n} 0
++ {t0+0.1n} 1 {t0+0.2n} 0 {t0+0.3n} 1 {t0+0.4n} 0 {t0+0.5n} 1 {t0+0.6n} 0 {t0+0.7n} 1 {t0+0.8n} 0
++ {t0+0.9n} 1 {t0+1.0n} 0 {t0+1.1n} 1 {t0+1.2n} 0 {t0+1.3n} 1 {t0+1.4n} 0 {t0+1.5n} 1 {t0+1.6n} 0
++ {t0+1.7n} 1 {t0+1.8n} 0 {t0+1.9n} 1 {t0+2.0n} 0 {t0+2.1n} 1 {t0+2.2n} 0 {t0+2.3n} 1 {t0+2.4n} 0
++ {t0+2.5n} 1 {t0+2.6n} 0 {t0+2.7n} 1 {t0+2.8n} 0 {t0+2.9n} 1 {t0+3.0n} 0 {t0+3.1n} 1 {t0+3.2n} 0
++ {t0+3.3n} 1 {t0+3.4n} 0 {t0+3.5n} 1 {t0+3.6n} 0 {t0+3.7n} 1 {t0+3.8n} 0 {t0+3.9n} 1 {t0+4.0n} 0
 + {t0+per/2} 0 {t0+per} 0
-+ {t0+per+0.1n} 1 {t0+per+0.2n} 0 {t0+per+0.3n} 1 {t0+per+0.4n} 0 {t0+per+0.5n} 1 {t0+per+0.6n} 0 {t0+per+0.7n} 1 {t0+per+0.8n} 0 {t0+per+0.9n} 1 {t0+per+1.0n} 0 {t0+per+1.1n} 1 {t0+per+1.2n} 0 {t0+per+1.3n} 1 {t0+per+1.4n} 0 {t0+per+1.5n} 1 {t0+per+1.6n} 0 {t0+per+1.7n} 1 {t0+per+1.8n} 0 {t0+per+1.9n} 1 {t0+per+2.0n} 0 {t0+per+2.1n} 1 {t0+per+2.2n} 0 {t0+per+2.3n} 1 {t0+per+2.4n} 0 {t0+per+2.5n} 1 {t0+per+2.6n} 0 {t0+per+2.7n} 1 {t0+per+2.8n} 0 {t0+per+2.9n} 1 {t0+per+3.0n} 0 {t0+per+3.1n} 1 {t0+per+3.2n} 0 {t0+per+3.3n} 1 {t0+per+3.4n} 0 {t0+per+3.5n} 1 {t0+per+3.6n} 0 {t0+per+3.7n} 1 {t0+per+3.8n} 0 {t0+per+3.9n} 1 {t0+per+4.0n} 0
++ {t0+per+0.1n} 1 {t0+per+0.2n} 0 {t0+per+0.3n} 1 {t0+per+0.4n} 0 {t0+per+0.5n} 1 {t0+per+0.6n} 0 {t0+per+0.7n} 1 {t0+per+0.8n} 0
++ {t0+per+0.9n} 1 {t0+per+1.0n} 0 {t0+per+1.1n} 1 {t0+per+1.2n} 0 {t0+per+1.3n} 1 {t0+per+1.4n} 0 {t0+per+1.5n} 1 {t0+per+1.6n} 0
++ {t0+per+1.7n} 1 {t0+per+1.8n} 0 {t0+per+1.9n} 1 {t0+per+2.0n} 0 {t0+per+2.1n} 1 {t0+per+2.2n} 0 {t0+per+2.3n} 1 {t0+per+2.4n} 0
++ {t0+per+2.5n} 1 {t0+per+2.6n} 0 {t0+per+2.7n} 1 {t0+per+2.8n} 0 {t0+per+2.9n} 1 {t0+per+3.0n} 0 {t0+per+3.1n} 1 {t0+per+3.2n} 0
++ {t0+per+3.3n} 1 {t0+per+3.4n} 0 {t0+per+3.5n} 1 {t0+per+3.6n} 0 {t0+per+3.7n} 1 {t0+per+3.8n} 0 {t0+per+3.9n} 1 {t0+per+4.0n} 0
 + {t0+1.5*per} 0) r={t0+per/2}
 rbkr bkr 0 1meg
 vrst0 rst1 0 pwl(0 0 {tramp+1u} 0 {tramp+1u+1n} 1)
