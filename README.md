@@ -120,8 +120,9 @@ has a sigma of 32.1 to 40.6 mV over 20 draws (document "Comparator offsets
 over mismatch"), and every block bench held its rows at the seven extra
 corners except `settle`, whose step of the extracted `int1` is 0.4879 to
 0.4890 V where capacitors are low (document "Crossings: corners outside the
-sign-off"). A `make crossings` run of `ota1_ac` alone with the new `ota1`
-gave 67.0 to 74.1 dB at those corners.
+sign-off"). A `make crossings` run of `ota1_ac` alone with the new `ota1`,
+made while it was designed and not kept, gave 67.0 to 74.1 dB at those
+corners.
 
 ## Runtime (review findings R4, R16 and R22)
 

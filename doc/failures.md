@@ -467,9 +467,11 @@ the fix. Newest last.
   across. The cascodes are L = 0.5 for a lower Vdsat and half the gate
   capacitance on the folding nodes, and the vbpc diode is W/L = 3, which
   puts 0.17 to 0.25 V across the tops. The worst gain over ±0.6 V is now
-  67.2 dB for ota1 and 64.3 dB for ota2 (ss_hot). At L = 1 the regular
-  cascodes had cut ota1's phase margin at ss_cold from 77 to 66 degrees,
-  and at L = 0.5 it is 73.5 degrees.
+  67.2 dB for ota1 (schematic) and 64.3 dB for ota2 (ss_hot), from `signoff
+  sim` runs made while the change was designed (not kept); the `.ci/run` of
+  ff735b5 read 67.05 dB for the extracted ota1 and 64.29 dB for ota2. At
+  L = 1 the regular cascodes had cut ota1's phase margin at ss_cold from 77
+  to 66 degrees; at L = 0.5 the same run read 73.5 degrees.
 - The reference node ib now sits at 0.38 to 0.95 V instead of 0.83 to
   1.56 V over the corners, and ota1 draws about 2 % less, from the bias
   block's copy at the lower drain voltage.
