@@ -43,7 +43,8 @@ review R17), which the next layout is to remove. The model's rows, the
 flow's rows and the CI cost are not met yet. Each is listed with its
 figures in `signoff/pending`. Figures below are from the `.ci/run` of
 commit ff735b5 (see Runtime) unless a line names another run; the commits
-after it change only this file, the reasons in `signoff/pending`, the
+after it change only this file, `doc/failures.md`, the reasons in
+`signoff/pending`, the
 clock source of the design bench `cosim`, which CI does not run, and the
 line breaks of one time-point source in `startup` (same netlist).
 
