@@ -44,9 +44,9 @@ flow's rows and the CI cost are not met yet. Each is listed with its
 figures in `signoff/pending`. Figures below are from the `.ci/run` of
 commit ff735b5 (see Runtime) unless a line names another run; the commits
 after it change only this file, `doc/failures.md`, the reasons in
-`signoff/pending`, the
-clock source of the design bench `cosim`, which CI does not run, and the
-line breaks of one time-point source in `startup` (same netlist).
+`signoff/pending`, the clock source of the design bench `cosim`, which CI
+does not run, and the line breaks of one time-point source in `startup`
+(same netlist).
 
 `signoff/int1.toml`: SIGNOFF PASS. DRC clean in KLayout and Magic, LVS
 matched for `int1` and `ota1`, planted fault 3 caught, and `int1_settle` on
