@@ -87,6 +87,7 @@ class Strip:
 
     def __init__(self, canvas, x0, ytop_bar, kind, w, l, seq, top, bottom=None, lvt=True, extend=0, align=False):
         self.terminals = []
+        self.bars = {}                         # net -> [(x1, x2, y)] of its met2 bars
         c = canvas
         if align:
             x0 += (-(x0 + 290 + l // 2)) % GRID
@@ -182,6 +183,7 @@ class Strip:
             line = cy if side == "top" else down(cy)
             c.box("met2", ma, line - 170, xb2, cy + 170)
             self.terminals.append(Terminal(net, bar_nodes(ma, xb2, line), "met3"))
+            self.bars.setdefault(net, []).append((ma, xb2, line))
 
         # met2 bars of the regions, one grid line a net
         nets = []
@@ -202,6 +204,7 @@ class Strip:
             for cx in xs:
                 c.box("via", cx - 75, y - 75, cx + 75, y + 75)
             self.terminals.append(Terminal(net, bar_nodes(xa, xb, y), "met3"))
+            self.bars.setdefault(net, []).append((xa, xb, y))
             self.lines[net] = y
         self.regions, self.gates = regions, gates
         self.bottom_y = min(strip_bottom, y0 - 125, y0 - 680 if bottoms else y0)
