@@ -85,7 +85,8 @@ class Strip:
     grid line; the gate bars carry met2 as well.
     """
 
-    def __init__(self, canvas, x0, ytop_bar, kind, w, l, seq, top, bottom=None, lvt=True, extend=0, align=False):
+    def __init__(self, canvas, x0, ytop_bar, kind, w, l, seq, top, bottom=None, lvt=True, extend=0, align=False,
+                 above=0, order=()):
         self.terminals = []
         self.bars = {}                         # net -> [(x1, x2, y)] of its met2 bars
         c = canvas
@@ -135,9 +136,9 @@ class Strip:
                 c.box("licon", cx - 85, yy, cx + 85, yy + 170)
                 c.box("mcon", cx - 85, yy, cx + 85, yy + 170)
             c.box("li", cx - 85, ys - 90, cx + 85, ys + span + 90)
-            top_m1 = max(ys + span + 60, strip_bottom + 400)
+            top_m1 = max(ys + span + 60, strip_bottom + 400, y1 + above if above else 0)
             c.box("met1", cx - 130, strip_bottom, cx + 130, top_m1)
-        self.m1_lo, self.m1_hi = strip_bottom, ys + span + 60
+        self.m1_lo, self.m1_hi = strip_bottom, max(ys + span + 60, y1 + above if above else 0)
 
         # implants, wells, threshold
         c.box("nsdm" if kind == "n" else "psdm", x0 - 125, y0 - 125, x + 125, y1 + 125)
@@ -186,12 +187,13 @@ class Strip:
             self.bars.setdefault(net, []).append((ma, xb2, line))
 
         # met2 bars of the regions, one grid line a net
-        nets = []
+        nets = [net for net in order if any(n == net for n, _ in regions)]
         for net, _ in regions:
             if net not in nets:
                 nets.append(net)
         lines = list(range(down(self.m1_hi - 160), strip_bottom + 160 - 1, -GRID))
-        lines = [y for y in lines if y <= gate_y - GRID]
+        if tops:
+            lines = [y for y in lines if y <= gate_y - GRID]
         if len(lines) < len(nets):
             raise ValueError(f"strip at {x0} needs {len(nets)} lines, has {len(lines)}")
         self.lines = {}
