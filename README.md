@@ -276,7 +276,7 @@ that everything that failed stands in `signoff/pending`.
 | folder | what |
 |---|---|
 | `ip/` | one leaf cell a file, and the top `ullshaper.spice` |
-| `benches/` | plain ngspice decks: `dc`, `ota1_ac`, `ota2_ac`, `settle`, `settle_int1`, `startup`, `noise` (rows); `quant`, `clkgen`, `cosim`, `spike`, `sine` (design and review benches); `decisions.inc` (time points over each decision); `crossings.toml` and `offsets.py` |
+| `benches/` | plain ngspice decks: `dc`, `ota1_ac`, `ota2_ac`, `settle`, `settle_int1`, `startup`, `noise` (rows); `quant`, `clkgen`, `cosim`, `spike`, `sine`, `drift` (design and review benches); `decisions.inc` (time points over each decision); `crossings.toml` and `offsets.py` |
 | `layout/` | `int1.py`, the klayout.db script that draws `int1`; `merge_fingers.py`, which folds the fingers of Magic's netlist of `int1` back into devices |
 | `rtl/` | the DWA logic and its co-simulation wrapper |
 | `model/` | the ideal loop of the architecture (`loop.py`) and the DWA pointer (`dwa.py`); the model of errors and noise is not built yet |
