@@ -498,3 +498,12 @@ the fix. Newest last.
   clock's rise (a PWL that wraps in phase 2, as the clock does), as it had
   before the clock became a PWL. `dc` needs none: its logic leaves reset
   with the supply already up.
+
+## drift: a braced parameter in a B-source expression
+- Failed: the first `drift` run at tt gave -126 mV a cycle at code 2, with
+  every b line of the DAC gates at 1 V while p2c was low.
+- Cause: in the B-source `v = {1-sel} * v(p2cs)` the braced expression
+  entered the formula without parentheses, so it read as
+  1 - sel v(p2cs).
+- Fix: the formula is written `(1 - {sel}) * v(p2cs)`; the gate lines now
+  idle at 0 V and VDD (-5.65 mV a cycle at tt on the extracted int1).
