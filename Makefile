@@ -62,7 +62,7 @@ mismatch: rtl
 	$(PYTHON) benches/offsets.py $(BUILD)/mismatch 20
 
 crossings: rtl layout
-	signoff sim benches/crossings.toml ota1_ac ota2_ac settle quant clkgen cosim --out $(BUILD)/crossings -j 2
+	signoff sim benches/crossings.toml ota1_ac ota2_ac settle drift quant clkgen cosim --out $(BUILD)/crossings -j 2
 
 clean:
 	rm -rf $(BUILD)

@@ -1,14 +1,18 @@
-* drift: the drawn first integrator clocked at u = v, where x1 should not move
+* drift: the drawn first integrator clocked at u = 0, where x1 should not move
 *
 * Loads, sources and phases as in `settle_int1`, with p2c at its nominal 15 ns.
 * RST_N is released in the phase 1 before the first integration, then int1
-* runs ten cycles with u = v: code 2 at u = 0, then code 4 at u = +0.9 V.
-* Charge that the switch clocks and DAC gate lines couple onto the floating
-* top plates (tp, tn) ends on Ci1 each cycle and moves x1 by the same step.
-* drift2_mv, drift4_mv = least-squares slope of x1 over the samples after
-* integrations 2 to 10 (10 ns before p1 falls); drift_mv = the larger magnitude.
-* At code 4 the DAC switches, turning off as p2 falls, add a charge that grows
-* with the code, so drift4_mv is not zero on the schematic either.
+* runs ten cycles at u = 0: code 2 (units 0 and 1 selected), then code 4
+* (sel 1111) in every other cycle and code 0 between, which keeps x1 inside
+* its swing. Charge that the switch clocks and DAC gate lines couple onto the
+* floating top plates (tp, tn) ends on Ci1 each cycle and moves x1 by the same
+* step. drift2_mv = least-squares slope of x1 over the samples after
+* integrations 2 to 10 (10 ns before p1 falls); drift40_mv = the same over the
+* samples after integrations 2, 4 .. 10, per cycle; drift_mv = the larger
+* magnitude. step4_mv = x1's step a cycle at u = v = +0.9 V and code 4: the
+* DAC switches turn off as p2 falls (clkgen and dacdrv make the two edges
+* within 0.3 ns), and the charge they leave grows with the code, a gain error
+* of the DAC that the two drift figures cancel out.
 .param per=390.625n
 .param tr=0.5n
 .param tdac=15n
@@ -18,7 +22,7 @@
 .param tq={t0+100n}
 .param trel={tf+2*per-100n}
 .param tstop={tf+12*per-5n}
-.param code=2
+.param case=2
 .option reltol=1e-4 vntol=1e-6
 
 xint1 vdd 0 inp inn x1p x1n vcm vrefp vrefn ib rst_n
@@ -56,10 +60,10 @@ crn vrefn 0 100p
 vcms vcmx 0 0.9
 rcm vcmx vcm 50
 ccm vcm 0 100p
-* u = v = (code - 2) 0.45 V, ideal step 0: at u = 0 code 4 would step x1 by 0.45 V a cycle
-vip ips 0 {0.9+(code-2)*0.225}
+* u = 0 but in case 4 (u = v = +0.9 V)
+vip ips 0 {case == 4 ? 1.35 : 0.9}
 rip ips inp 100
-vin ins 0 {0.9-(code-2)*0.225}
+vin ins 0 {case == 4 ? 0.45 : 0.9}
 rin ins inn 100
 * ota1's reference current, as the bias block sinks it
 iib ib 0 10u
@@ -88,21 +92,29 @@ rp2c p2cs p2c 50
 bp2cb p2cbs 0 v = {vdd} - v(p2cs)
 rp2cb p2cbs p2cb 50
 
-* ---- DAC gates: units below the code selected (a lines), the others not (b lines)
-.subckt dacgates p2cs a ab b bb sel=0
-ba ax 0 v = {sel} * v(p2cs)
+* ---- DAC gates: unit i selected (a lines) while v(seli) is 1, else the b lines
+* case 2: units 0 and 1; case 40: all four, every other cycle; case 4: all four
+.subckt dacgates p2cs sel a ab b bb
+ba ax 0 v = v(sel) * v(p2cs)
 ra ax a 50
 bab abx 0 v = {vdd} - v(ax)
 rab abx ab 50
-bb bx 0 v = (1 - {sel}) * v(p2cs)
+bb bx 0 v = (1 - v(sel)) * v(p2cs)
 rb bx b 50
 bbb bbx 0 v = {vdd} - v(bx)
 rbb bbx bb 50
 .ends dacgates
-xg0 p2cs a0 a0b b0 b0b dacgates sel={code>0}
-xg1 p2cs a1 a1b b1 b1b dacgates sel={code>1}
-xg2 p2cs a2 a2b b2 b2b dacgates sel={code>2}
-xg3 p2cs a3 a3b b3 b3b dacgates sel={code>3}
+valt alt 0 pwl(0 1 {tq+1n} 1 {tq+per} 1 {tq+per+1n} 0 {tq+2*per} 0 {tq+2*per+1n} 1) r={tq+1n}
+* the case enters through sources: alterparam leaves a B-source's braces as first read
+vm40 m40 0 {case == 40 ? 1 : 0}
+vs01 s01 0 {case == 40 ? 0 : 1}
+vs23 s23 0 {case == 4 ? 1 : 0}
+bsel01 sel01 0 v = v(m40) * v(alt) + v(s01)
+bsel23 sel23 0 v = v(m40) * v(alt) + v(s23)
+xg0 p2cs sel01 a0 a0b b0 b0b dacgates
+xg1 p2cs sel01 a1 a1b b1 b1b dacgates
+xg2 p2cs sel23 a2 a2b b2 b2b dacgates
+xg3 p2cs sel23 a3 a3b b3 b3b dacgates
 
 vrst rsts 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
 rrst rsts rst_n 50
@@ -114,8 +126,8 @@ rrst rsts rst_n 50
 .tran 1n {tstop} 0 5n
 
 .control
-foreach code 2 4
-  alterparam code = $code
+foreach case 2 40 4
+  alterparam case = $case
   reset
   run
   let dx1 = v(x1p) - v(x1n)
@@ -137,30 +149,41 @@ foreach code 2 4
   * checks
   let x1start_mv = x1start * 1000
   if abs(x1start) gt 5m
-    echo "ERROR: drift: code $code: x1 starts at $&x1start_mv mV, not within 5 mV of 0"
+    echo "ERROR: drift: case $case: x1 starts at $&x1start_mv mV, not within 5 mV of 0"
     set failed
   end
   if vecmax(abs(x)) ge 10
-    echo "ERROR: drift: code $code: a sample of x1 was not measured"
+    echo "ERROR: drift: case $case: a sample of x1 was not measured"
     set failed
   end
 
-  * least-squares slope
+  * least-squares slope a cycle; case 40 over the samples after even cycles
   let n = vector(9) - 4
+  if $case eq 40
+    let xe = vector(5)
+    let k = 0
+    while k lt 5
+      let xe[k] = x[2 * k]
+      let k = k + 1
+    end
+    let x = xe
+    let n = 2 * (vector(5) - 2)
+  end
   let slope_mv = 1000 * mean(n * (x - mean(x))) / mean(n * n)
-  set slope$code = $&slope_mv
+  set slope$case = $&slope_mv
 end
 
 if $?failed
   echo "ERROR: drift: no figure"
 else
   let drift2_mv = $slope2
-  let drift4_mv = $slope4
+  let drift40_mv = $slope40
+  let step4_mv = $slope4
   let drift_mv = abs(drift2_mv)
-  if abs(drift4_mv) gt drift_mv
-    let drift_mv = abs(drift4_mv)
+  if abs(drift40_mv) gt drift_mv
+    let drift_mv = abs(drift40_mv)
   end
-  print drift2_mv drift4_mv drift_mv
+  print drift2_mv drift40_mv drift_mv step4_mv
 end
 .endc
 .end
