@@ -2,7 +2,7 @@ import sys
 
 import klayout.db as db
 
-from int1 import GRID, Canvas, Terminal, bar_nodes, down, mim, picture, snap, tap_row, up
+from int1 import GRID, Canvas, Terminal, bar_nodes, down, mim, picture, snap, up
 
 
 # TRANSISTORS
@@ -160,6 +160,23 @@ class Strip:
         c.box("li", ox - 85, y1 - 200, ox + 85, hy + 330)
 
 
+def tap_row(c, x1, x2, ycentre, kind, net, terminals, bar=True):
+    """A substrate (ptap) or well (ntap) tie, 0.34 um tall, with met1 and (bar) a met2 bar on ycentre."""
+    ya, yb = ycentre - 170, ycentre + 170
+    c.box("tap", x1, ya, x2, yb)
+    c.box("psdm" if kind == "p" else "nsdm", x1 - 125, ya - 125, x2 + 125, yb + 125)
+    c.box("li", x1, ycentre - 85 - 80, x2, ycentre + 85 + 80)
+    for x in range(x1 + 120, x2 - 120 - 170 + 1, 360):
+        c.box("licon", x, ycentre - 85, x + 170, ycentre + 85)
+        c.box("mcon", x, ycentre - 85, x + 170, ycentre + 85)
+    c.box("met1", x1, ycentre - 145, x2, ycentre + 145)
+    if bar:
+        for x in range(x1 + 300, x2 - 300, 1600):
+            c.box("via", x - 75, ycentre - 75, x + 75, ycentre + 75)
+        c.box("met2", x1, ycentre - 170, x2, ycentre + 170)
+        terminals.append(Terminal(net, bar_nodes(x1, x2, ycentre), "met3"))
+
+
 def span(seq, l):
     """Width of a strip's diffusion, breaks included."""
     width = len(seq[1::2]) * l
@@ -255,8 +272,6 @@ class Wires:
                     raise ValueError(f"met3 of {net} at {x1} meets {other} at {a1}")
 
 
-
-
 # OTA1
 OTA_PORTS = "vdd vss inp inn outp outn vcm ib p1 p1b p2 p2b".split()
 OTA_WIDTH, OTA_HEIGHT = 150400, 45600          # x from -OTA_WIDTH / 2 to OTA_WIDTH / 2
@@ -271,7 +286,7 @@ G_P = 43600                                    # PMOS top sources and cascodes
 TAP_VSS, TAP_PAIR, TAP_VDD, TAP_TOP = 800, 21400, 22400, 44800
 CTLC, VBREF, VBNC, VBN = 7200, 8000, 8800, 9600  # met2 tracks under the pair
 VBPC = 36000                                   # met2 track in the P row, under the drains' bars
-P1, P2, P1B, P2B, VCM = 44000, 43200, 42400, 41600, 40800  # met4 tracks along the top
+TOP = {"p1": 44000, "p2": 43200, "p1b": 42400, "p2b": 41600, "vcm": 40800}  # met4 tracks along the top
 
 # CMFB switch block of the a side at x > 0, mirrored for b: strips at SW_X, one drop a net
 SW_X = 51600
@@ -314,6 +329,7 @@ def draw_ota1(layout):
     mn9 = Strip(c, -25520, G_N, "n", 3000, 1000, ["vbs", "vbs", "vss", "vbs", "vbpc"], "vbs", lvt=False,
                 order={"vbs": 5600, "vss": 4800, "vbpc": 4000})
     w.tap(-74400, 74400, TAP_VSS, "p", "vss")
+    # one nsdm over the row: strips 0.6 um apart leave gaps under nsdm.1's 0.38 um
     c.box("nsdm", mn9.x1 - 125, sinks.y0 - 125, mn7.x2 + 125, G_N - 390)
     w.add(sinks, na, nb, tb, ta, mn5, mn7, mn9)
 
@@ -323,8 +339,12 @@ def draw_ota1(layout):
         seq += ["inp", "fa", "inp", "tail"] if unit == "a" else ["inn", "fb", "inn", "tail"]
     seq += ["dummy", "tail"]
     w.add(Strip(c, -span(seq, 750) // 2, G_PAIR, "n", 9375, 750, seq, "inp", bottom="inn",
-                order={"fa": 19200, "fb": 18400, "tail": 12000}))
-    w.tap(-63400, 63400, TAP_PAIR, "p", "vss")   # substrate within 15 um of the pair and the switches
+                order={"fa": 19200, "tail": 15200, "fb": 12000}))  # each drain bar beside its own gate bar
+    # substrate within 15 um of the pair and the switches; no met2 beside the inp bar but under the vss drop
+    tap_row(c, -63400, 63400, TAP_PAIR, "p", "vss", [], bar=False)
+    for x in (-800, 0, 800):
+        c.via1(x, TAP_PAIR)
+    w.met2("vss", -950, 950, TAP_PAIR)
 
     # P ROW: TOP SOURCES AND BIAS UNITS, CASCODES
     # one strip on ib: MP9 halves at the ends, MP0 MP3 on the b side, MP7 MP6 on the a side, tops ABBA
@@ -397,14 +417,14 @@ def draw_ota1(layout):
     # branches
     w.both("outn", X_OUT, 5600, 37600)
     w.both("vbnc", 12400, G_N, VBNC)
-    w.both("tail", 20800, 5600, 12000)
+    w.both("tail", 20800, 5600, 15200)
     w.both("vbn", 19600, G_N, VBN)
     w.both("vss", 18400, TAP_VSS, 4800)
     w.both("vdd", 30400, TAP_VDD, 42400, TAP_TOP)
     w.both("vbpc", 49080, VBPC, G_P)
     for x in (8000, 16800):
         w.drop("fa", x, 19200, 39200)
-        w.drop("fb", -x, 18400, 40000)
+        w.drop("fb", -x, 12000, 40000)
     # bias
     w.drop("vbnc", 47580, 36800, VBNC)         # MP6c drain
     w.drop("vbn", -47580, 36800, VBN)          # MP3c drain
@@ -412,7 +432,6 @@ def draw_ota1(layout):
     w.drop("vbref", 15100, 4000, VBREF)        # MN5c drain
     w.drop("vbref", 24000, G_N, VBREF)         # MN5 gate
     w.drop("vss", 27370, TAP_VSS, 4800)
-    w.reach("vbnc", 28900, 5600)
     w.drop("vbnc", 28900, 5600, G_N, VBNC)     # MN7 diode
     w.drop("vss", 29550, TAP_VSS, 4800)
     w.drop("vss", -24090, TAP_VSS, 4800)
@@ -421,8 +440,9 @@ def draw_ota1(layout):
     w.drop("vbpc", -49080, 41600)              # MP5 drain
     w.drop("vdd", -50360, 42400, TAP_TOP)      # MP5 source
     # switch blocks
-    for net, ys, via3 in (("p2b", [SW_P2], [P2B]), ("p1b", [SW_P1], [P1B]), ("p2", [SW_N2], [P2]),
-                          ("p1", [SW_N1], [P1]), ("vcm", [13600, 32000], [VCM]),
+    for net, ys, via3 in (("p2b", [SW_P2], [TOP["p2b"]]), ("p1b", [SW_P1], [TOP["p1b"]]),
+                          ("p2", [SW_N2], [TOP["p2"]]), ("p1", [SW_N1], [TOP["p1"]]),
+                          ("vcm", [13600, 32000], [TOP["vcm"]]),
                           ("vbref", [VBREF, 11200, 29600], []),
                           ("outn", [19200, 26400, 37600], [CC_Y + 5340]),
                           ("rb1", [12800, 18400, 25600, 31200], [CR_Y + 5340]),
@@ -432,21 +452,21 @@ def draw_ota1(layout):
     w.drop("vbref", SW["vbref"], 29600, 40000)  # MP7c drain
 
     # MET4 TRACKS: clocks and vcm from one switch block to the other
-    for net, y in (("p1", P1), ("p2", P2), ("p1b", P1B), ("p2b", P2B), ("vcm", VCM)):
+    for net, y in TOP.items():
         w.met4(-SW[net], SW[net], y)
 
-    # PORTS: met3 drops to the top edge, a pad there (the clocks and vcm from their via3)
-    ports = {"vss": (0, [TAP_VSS, 5600, TAP_PAIR], 2000), "vdd": (36000, [42400, TAP_TOP], 2000),
-             "inp": (X_IN, [G_PAIR], 400), "inn": (-X_IN, [10400], 400),
-             "outn": (X_OUT, [37600], 400), "outp": (-X_OUT, [37600], 400),
-             "ib": (-36000, [39200, G_P], 400),
-             "p1": (-SW["p1"], P1, 400), "p1b": (-SW["p1b"], P1B, 400),
-             "p2": (SW["p2"], P2, 400), "p2b": (SW["p2b"], P2B, 400), "vcm": (SW["vcm"], VCM, 400)}
+    # PORTS: met3 drops to the top edge, a pad there; the clocks and vcm rise from their met4 track
+    ports = {"vss": (0, 2000, [TAP_VSS, 5600, TAP_PAIR]), "vdd": (36000, 2000, [42400, TAP_TOP]),
+             "inp": (X_IN, 400, [G_PAIR]), "inn": (-X_IN, 400, [10400]),
+             "outn": (X_OUT, 400, [37600]), "outp": (-X_OUT, 400, [37600]),
+             "ib": (-36000, 400, [39200, G_P]),
+             "p1": (-SW["p1"], 400, []), "p1b": (-SW["p1b"], 400, []),
+             "p2": (SW["p2"], 400, []), "p2b": (SW["p2b"], 400, []), "vcm": (SW["vcm"], 400, [])}
     pads = {}
-    for net, (x, ys, width) in ports.items():
-        if isinstance(ys, list):
+    for net, (x, width, ys) in ports.items():
+        if ys:
             w.drop(net, x, *ys, width=width)
-        bottom = min(ys) if isinstance(ys, list) else ys
+        bottom = min(ys) if ys else TOP[net]
         half = max(width, 800) // 2
         c.box("met3", x - width // 2, bottom, x + width // 2, H)
         c.box("met3", x - half, H - 800, x + half, H)

@@ -498,3 +498,19 @@ the fix. Newest last.
   clock's rise (a PWL that wraps in phase 2, as the clock does), as it had
   before the clock became a PWL. `dc` needs none: its logic leaves reset
   with the supply already up.
+
+## ota1 layout: input pair too far from a substrate tap
+- Failed: Magic's LU.2 (N diffusion within 15 um of a P tap) on the upper
+  half of the input pair and on the CMFB switches, in the first symmetric
+  drawing of ota1.
+- Cause: the only substrate tap was the vss row at the bottom edge, 19 um
+  below the top of the pair.
+- Fix: a second tap row between the pair and the n-well. It has no met2, so
+  that nothing runs beside the inp gate bar; it meets vss under the vss drop.
+
+## ota1 layout: nsdm gaps between the N-row strips
+- Failed: KLayout's nsdm.1 (0.38 um) between the sinks, the cascodes, the
+  tail and the bias devices, drawn 0.6 um apart.
+- Cause: each strip draws its own nsdm 0.125 um beyond its diffusion, which
+  leaves 0.35 um gaps.
+- Fix: one nsdm over the whole N row.
