@@ -588,7 +588,6 @@ SHARED = {"vdd", "vss", "vcm", "vrefp", "vrefn", "ib", "rst", "rstn",
 COLUMN_X = [AXIS - 750 - UNIT - (4 - k) * PITCH_X for k in range(5)]
 FLIP = {2, 4}                                  # strap on the left part: each pair shares one strap
 BOTTOMS = {1: ["bp", "dp0", "dp1", "bp"], 2: ["dp2", "bp", "bp", "dp3"], 3: ["outp"] * 4, 4: ["outp"] * 4}
-TOPS = {1: "tp", 2: "tp", 3: "sn", 4: "sn"}
 TP_STRAP = (COLUMN_X[1] + 9600, COLUMN_X[2] + UNIT - 9600)
 SN_STRAP = (COLUMN_X[3] + 9600, COLUMN_X[4] + UNIT - 9600)
 
