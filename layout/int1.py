@@ -276,19 +276,21 @@ def mirror(seq, names):
 
 
 # CAPACITORS
-def mim(c, x, y, size, tie_top=False, strap=False, flip=False):
-    """One cap_mim_m3_1 unit, capm corner at (x, y): met3 plate with a 0.45 um tab below for
-    via2 (and, for a shorted dummy, via3 to its own met4); via3 grid to a met4 top plate on
-    the left part, leaving the right part for a column strap (flip: the other way round)."""
+def mim(c, x, y, size, tie_top=False, strap=False, flip=False, height=None):
+    """One cap_mim_m3_1 unit, capm corner at (x, y), size wide and height (default size)
+    tall: met3 plate with a 0.45 um tab below for via2 (and, for a shorted dummy, via3 to
+    its own met4); via3 grid to a met4 top plate on the left part, leaving the right part
+    for a column strap (flip: the other way round)."""
     if flip:
         c = c.mirror(x + size // 2)
-    c.box("capm", x, y, x + size, y + size)
-    c.box("met3", x - 140, y - 450, x + size + 140, y + size + 140)
+    height = height or size
+    c.box("capm", x, y, x + size, y + height)
+    c.box("met3", x - 140, y - 450, x + size + 140, y + height + 140)
     right = x + size - 400 if strap or size < 10000 else x + 9000
     for vx in range(x + 400, right - 200 + 1, 1600):
-        for vy in range(y + 400, y + size - 600 + 1, 1600):
+        for vy in range(y + 400, y + height - 600 + 1, 1600):
             c.box("via3", vx, vy, vx + 200, vy + 200)
-    c.box("met4", x + 200, y + 200, right + 65, y + size - 200)
+    c.box("met4", x + 200, y + 200, right + 65, y + height - 200)
     if tie_top:
         c.box("via3", x + 600, y - 360, x + 800, y - 160)
         c.box("met4", x + 200, y - 425, x + 1300, y + 400)
@@ -591,25 +593,30 @@ BOTTOMS = {1: ["bp", "dp0", "dp1", "bp"], 2: ["dp2", "bp", "bp", "dp3"], 3: ["ou
 TP_STRAP = (COLUMN_X[1] + 9600, COLUMN_X[2] + UNIT - 9600)
 SN_STRAP = (COLUMN_X[3] + 9600, COLUMN_X[4] + UNIT - 9600)
 
-# CHANNEL (array above, switches below) and BUS (switches above, ota1 below)
+# CHANNEL (array above, switches below) and BUS (switches above, ota1 below): met2 tracks
+# TRACK apart, met3 risers
 CHANNEL = ["vcm", "outp", "bp", "dp3", "dp2", "dp1", "dp0", "vss"]          # bottom to top
-BUS = ["vss", "sn", "vdd", "ib", "vcm", "rstn", "rst", "p1", "p1b", "p2", "p2b", "vrefp", "vrefn",
+BUS = ["vss", "sn", "ib", "vdd", "rstn", "rst", "vcm", "p1", "p1b", "p2", "p2b", "vrefp", "vrefn",
        "a0b", "a1b", "a2b", "a3b", "b0", "b1", "b2", "b3", "p2cb", "p2c", "p1db", "p1d", "inp"]
-Y_BUS = up(OTA_HEIGHT + 2400)
-Y_DIFF = Y_BUS + len(BUS) * GRID + 1600 + 515   # bottom edge of every switch's diffusion
+TRACK = 600
+Y_BUS = up(OTA_HEIGHT + 1600)
+Y_DIFF = up(Y_BUS + (len(BUS) - 1) * TRACK + 600) + 515   # bottom edge of every switch's diffusion
 Y_TAP = up(Y_DIFF + 7500 + 800)
-Y_CHANNEL = Y_TAP + 1600
-Y_TOP = Y_CHANNEL + len(CHANNEL) * GRID         # column lines turn to met3 here
-AY = Y_TOP + 2400                               # capm of the array's bottom row
+Y_CHANNEL = Y_TAP + 800
+Y_TOP = Y_CHANNEL + len(CHANNEL) * TRACK        # column lines turn to met3 here
+AY = Y_TOP + 2000                               # capm of the array's bottom row
+RING = 4600                                     # dummies above and below: the edge units see a capm edge
+ROW_Y = [AY, AY + RING + PITCH_Y - UNIT] + [AY + RING - UNIT + k * PITCH_Y for k in range(2, 5)]
+ROW_Y.append(ROW_Y[4] + PITCH_Y)
 X_PIN = 1000
 
 
 def bus_y(net):
-    return Y_BUS + BUS.index(net) * GRID
+    return Y_BUS + BUS.index(net) * TRACK
 
 
 def channel_y(net):
-    return Y_CHANNEL + CHANNEL.index(net) * GRID
+    return Y_CHANNEL + CHANNEL.index(net) * TRACK
 
 
 class Routes:
@@ -651,10 +658,10 @@ class Routes:
         self.add(c, "met4", net, x - 250, y - 250, x + 250, y + 250)
 
     def riser(self, c, net, x, y1, y2):
-        """met3 from a met2 bar or track at y1 to another at y2."""
+        """met3 from a met2 bar or track at y1 to another at y2, as wide as its via pads."""
         self.via2(c, net, x, y1)
         self.via2(c, net, x, y2)
-        self.add(c, "met3", net, x - 200, min(y1, y2), x + 200, max(y1, y2))
+        self.add(c, "met3", net, x - 250, min(y1, y2), x + 250, max(y1, y2))
 
     def check(self):
         by_layer = {}
@@ -750,7 +757,8 @@ def columns(c, strip, ups, downs, routes, risers):
 
 def draw_array(c, routes):
     """5 x 6 units of the half: 16 active (Cs1, DAC, Ci1 of the INP side) inside a ring of
-    shorted dummies; each column's bottom-plate nets run down in met2 and turn to met3."""
+    shorted dummies, those above and below cut to RING tall; each column's bottom-plate
+    nets run down in met2 and turn to met3."""
     ends = []
     for k, x in enumerate(COLUMN_X):
         flip = k in FLIP
@@ -759,10 +767,9 @@ def draw_array(c, routes):
         nets = list(dict.fromkeys(bottoms))
         offsets = dict(zip(nets, (800, 1600, 2400))) | {"vss": 3200}
         tops = {}
-        for row in range(6):
-            y = AY + row * PITCH_Y
+        for row, y in enumerate(ROW_Y):
             ring = not inner or row in (0, 5)
-            mim(c, x, y, UNIT, tie_top=ring, strap=not ring, flip=flip)
+            mim(c, x, y, UNIT, tie_top=ring, strap=not ring, flip=flip, height=RING if row in (0, 5) else UNIT)
             net = "vss" if ring else bottoms[row - 1]
             lx = x + UNIT - offsets[net] if flip else x + offsets[net]
             c.box("via2", lx - 100, y - 360, lx + 100, y - 160)
@@ -772,7 +779,7 @@ def draw_array(c, routes):
             routes.add(c, "met2", net, lx - 170, Y_TOP - 185, lx + 170, top - 75)
             ends.append((net, lx))
     for x1, x2, net in ((*TP_STRAP, "tp"), (*SN_STRAP, "sn")):
-        routes.add(c, "met4", net, x1, AY - 450, x2, AY + 4 * PITCH_Y + UNIT - 200)
+        routes.add(c, "met4", net, x1, AY - 450, x2, ROW_Y[4] + UNIT - 200)
     return ends
 
 
@@ -818,17 +825,17 @@ def draw_half(c, routes, ports):
     spans.setdefault("vcm", []).append(x1)
 
     # channel vss to the substrate taps, and channel vcm to the bus
-    routes.riser(c, "vss", N_START - 600, Y_TAP, channel_y("vss"))
-    spans["vss"].append(N_START - 600)
+    routes.riser(c, "vss", N_START - 800, Y_TAP, channel_y("vss"))
+    spans["vss"].append(N_START - 800)
     vcm_x = AXIS - 2400
     routes.riser(c, "vcm", vcm_x, channel_y("vcm"), bus_y("vcm"))
     spans["vcm"].append(vcm_x)
     spans.setdefault(("bus", "vcm"), []).append(vcm_x)
 
     # supplies down to the bus
-    routes.riser(c, "vss", N_START - 600, Y_TAP, bus_y("vss"))
+    routes.riser(c, "vss", N_START - 800, Y_TAP, bus_y("vss"))
     routes.riser(c, "vdd", AXIS - 4000, Y_TAP, bus_y("vdd"))
-    spans.setdefault(("bus", "vss"), []).append(N_START - 600)
+    spans.setdefault(("bus", "vss"), []).append(N_START - 800)
     spans.setdefault(("bus", "vdd"), []).append(AXIS - 4000)
 
     # summing node: the strap of Ci1 lands on its bus track, which reaches ota1's input

@@ -50,22 +50,22 @@ tn to the netlist's last digit. The DAC gate lines run in the bus below the
 switch rows and reach only their own gates, and the strap that brings tp
 down from the array crosses the channel over a VCM-tied met3 shield: none
 of them couples onto an island at all. The total wiring capacitance of each
-island fell from 210.4 fF (tp) and 201.3 fF (tn) to 181.5 fF each.
+island fell from 210.4 fF (tp) and 201.3 fF (tn) to 170.8 fF each.
 
 The drift bench (`drift`, extracted `int1` alone) gives the effect on x1
 per cycle at zero input:
 
 | corner | before, code 2 (mV) | before, codes 4 and 0 (mV) | after, code 2 (mV) | after, codes 4 and 0 (mV) | after, step at u = v, code 4 (mV) |
 |---|---|---|---|---|---|
-| tt | -5.647 | -5.962 | -0.062 | 0.055 | -0.351 |
-| ss_cold | -4.787 | -4.989 | -0.059 | 0.057 | -0.052 |
-| ss_hot | -4.623 | -4.814 | -0.070 | 0.054 | -0.171 |
-| ff_hot | -6.291 | -6.706 | -0.072 | 0.059 | -1.184 |
+| tt | -5.647 | -5.962 | -0.061 | 0.054 | -0.372 |
+| ss_cold | -4.787 | -4.989 | -0.059 | 0.057 | -0.058 |
+| ss_hot | -4.623 | -4.814 | -0.070 | 0.054 | -0.179 |
+| ff_hot | -6.291 | -6.706 | -0.071 | 0.059 | -1.228 |
 
 Runs: `signoff sim signoff/int1.toml drift --corner C` on 2026-12-25, after on
 `build/merged/int1.spice` of this drawing, before with
 `-D int1_netlist=` pointing at the merged netlist of commit ff735b5's drawing
-(folders build/exp/d2_C and build/exp/dold_C, not kept). The row
+(folders build/exp/d3_C and build/exp/dold_C, not kept). The row
 `int1_drift` (at most 0.5 mV a cycle) holds the larger magnitude of the two
 "after" drift figures. The last column is the DAC's gain term, not an
 offset. The DAC switches turn off as p2 falls: in a run of clkgen driving
