@@ -394,12 +394,15 @@ the fix. Newest last.
   not. Between the end of phase 1 and the end of phase 2 the top plates
   take about 14 fC more on the positive side from p1 and p1b, about 4 mV of
   x1 a cycle: an input-referred offset near 9 mV, some 0.5 % of span.
-- Status: open. The `dc` residuals are of that order but not a check of
-  it: x1 moved 4.6 mV a cycle less than b1 (u - v) at tt, +70 % on the
-  extracted `int1` (run build/pgA) and 1.6 mV more on the schematic one
-  (build/pgB), 6.2 mV apart against the 4 mV estimated here. The routing rules keep DAC lines and clocks
-  off the nodes beside tp and tn, but these couplings come from the
-  switches' own wiring, which is not mirrored between the sides.
+- Cause: the maze router drew each net on its own, so the two sides'
+  switch wiring was not mirrored. Simulated on the extracted `int1` alone
+  (`drift`, u = 0, code 2): x1 drifted -5.6 mV a cycle at tt, -4.6 to -6.3
+  mV over the corners, an input offset of 0.6 to 0.8 % of span.
+- Fix: `int1` drawn as one half and its mirror about the array's axis, with
+  explicit routes in channels that the mirror makes symmetric, and a
+  VCM-tied shield under the top-plate strap where it crosses the channel.
+  Every line now couples alike onto tp and tn (doc/couplings.md), and the
+  drift is 0.06 to 0.07 mV a cycle at the four corners (row `int1_drift`).
 
 ## settle: step of the extracted int1 short by 2 %
 - Failed: `settle` in the whole-circuit configuration at ff_hot stepped by
@@ -407,11 +410,15 @@ the fix. Newest last.
   in `make crossings` 0.4879 to 0.4890 V where capacitors are low and
   0.4904 to 0.4911 V where they are high ("Crossings: corners outside the
   sign-off").
-- Cause: not found. The schematic `int1` steps by 0.4972 V at tt (run
-  build/settle_sch); about 0.5 % of the shortfall is the references'
-  50 ohm source against the ladder's 45 uA. The couplings of the entry
-  above move x1 by a few mV a cycle and may be part of the rest.
-- Status: open, listed (key `ullshaper:spec:int1_settle`).
+- Cause: the unequal clock couplings of the entry above. The drift they
+  make (-5.6 mV a cycle at tt, -6.3 at ff_hot) is charge that each
+  integration adds to the timed step; with those couplings moved to ground
+  in a copy of the netlist the step was 0.4973 V, the schematic's (design
+  review R17).
+- Fix: the mirrored drawing. `settle_int1` now steps by 0.4967 to 0.4990 V
+  at the four corners and the whole-circuit `settle` by 0.4961 V at ff_hot
+  (runs of 2026-12-25); `make crossings` gives a value at all seven extra
+  corners ("Crossings: corners outside the sign-off").
 
 ## Decision points: a fixed ladder, then one started too late
 - Failed: the breakpoints every 0.1 ns from 2.8 to 9.8 ns after each
@@ -522,3 +529,25 @@ the fix. Newest last.
 - Cause: each strip draws its own nsdm 0.125 um beyond its diffusion, which
   leaves 0.35 um gaps.
 - Fix: one nsdm over the whole N row.
+
+## int1 layout: over the area budget, then met3 too near the array
+- Failed: the first mirrored drawing was 158 x 182 um against the budget
+  of 160 x 160 um. Compacted (dummy rows above and below the array cut to
+  4.6 um, bus and channel tracks 0.6 um apart), it failed Magic's capm.11
+  (MiM cap to unrelated met3 under 1.34 um) where the channel's risers met
+  the bottom row, and met3.2 in the 0.05 um notches between via pads 0.6 um
+  apart on one riser.
+- Cause: the channel's top was moved to 1.2 um below the bottom row's
+  capm, and the risers were drawn 0.4 um wide between 0.5 um pads.
+- Fix: the array starts 2 um above the channel's top, and a riser is as
+  wide as its pads (0.5 um); columns stay 0.8 um apart. The cell is
+  158 x 153.5 um.
+
+## drift: alterparam does not reach a B-source's braces
+- Failed: in the first run with the alternating case, x1 ramped by
+  -0.45 V a cycle into the rail: every unit stayed selected.
+- Cause: the deck switches its case with `alterparam` and `reset`; the
+  braced expressions inside the B-sources that select the units kept the
+  value first read, while those of plain sources followed.
+- Fix: the case enters through three DC sources (m40, s01, s23) that the
+  B-sources read as node voltages.
