@@ -203,13 +203,16 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
        2, an input offset of 0.6 to 0.8 % of span, codes low at ss_hot and
        ff_hot and the 0.488 V ``settle`` step.
      - high
-     - Open: ``int1`` is to be drawn as one half and its mirror with
-       explicit routes in symmetric channels, with a drift bench on the
-       extracted cell. Until then ``track`` cases above 1 % and
-       ``int1_settle`` at ff_hot stay listed in ``signoff/pending`` with
-       their figures.
-     - ``dc`` (track, swing) and ``settle`` at every corner; the drift bench
-       comes with the redrawn layout.
+     - Fixed: ``int1`` is drawn as one half and its mirror about the
+       array's axis with explicit routes (no router); each clock runs on one
+       track whose halves mirror, the DAC lines stay in the bus below the
+       switches, and a VCM-tied met3 shield lies under the tp strap where it
+       crosses the channel. Every line couples alike onto tp and tn
+       (``doc/couplings.md``); x1 drifts 0.06 to 0.07 mV a cycle.
+     - ``drift`` on the extracted ``int1`` at every corner, row
+       ``int1_drift`` (at most 0.5 mV a cycle) in ``signoff/int1.toml`` and
+       in ``make crossings``; ``settle_int1`` and the whole-circuit
+       ``settle`` (step 0.49 to 0.51 V); ``dc`` (track) at every corner.
    * - R18
      - At ss_cold lat falls 13 to 14 ns after the clock, past the time points
        of ``dc``; ngspice crossed it in one 1.2 to 3.3 ns step and turned SR
