@@ -147,7 +147,7 @@ ngspice thread among eight runs on eight cores, about its CPU time):
 | `ota1_ac` (extracted ota1) | 4 | 94 to 104 | 6.6 |
 | `ota2_ac`, `settle`, `noise` | 12 | 36 to 48 | 8.3 |
 | faults (`ota1_ac` with fault 2 at 4 corners, the logic bench) | | | 1.7 (wall) |
-| `int1.toml` (DRC, LVS, PEX, `settle` at 4 corners, fault 3) | | | under 1 (wall) |
+| `int1.toml` (DRC, LVS, PEX, `settle` and `drift` at 4 corners, fault 3) | | | under 1 (wall) |
 
 The 150 CPU-minute budget is not met (key `ci_cost` in `signoff/pending`).
 The 16 `dc` runs are most of it. Each costs 340 to 520 s, against about
@@ -168,7 +168,7 @@ with junction areas; sizes are explained beside the devices. `int1`, with
 The benches simulate Magic's netlist of `int1` with the fingers of each
 device folded back into one device of the summed width and nf, as the
 schematic writes it, and every parasitic capacitor kept (`make extracted`
-runs `layout/merge_fingers.py`). It has 101 transistors in place of 239 and
+runs `layout/merge_fingers.py`). It has 102 transistors in place of 240 and
 takes about a fifth less CPU time in a whole-circuit run.
 
 | cell | what it is |
@@ -190,15 +190,24 @@ units from the pointer on and moves the pointer by n on each rising lclk
 sel = 0011 and DOUT = 2 while in reset. `rtl/dwa_cosim.sv` wraps it for
 ngspice's d_cosim with Icarus (one input and one output vector).
 
-The layout of `int1` (159 x 159 µm): `ota1` along the bottom, its input
-pair (32 fingers a side) and output sinks in ABBA order between dummies;
-the switches in one row above it; the 32 units of Cs1, DAC and Ci1 in a
-10 x 6 array with a ring of dummy units at the top, both sides from one
-pattern. A maze router on met3 and met4 joins them; it keeps the DAC lines
-and the switch clocks off `ota1` and never runs them beside or over the
-integrator's inputs, top plates, bias or references. The picture
-`doc/int1_layout.png` is written by `layout/int1.py` (`$PYTHON_EXE
-layout/int1.py build/layout/int1.gds doc/int1_layout.png`).
+The layout of `int1` (158 x 153.5 µm) is one half and its mirror about the
+array's vertical axis, drawn by `layout/int1.py` with every route written
+out (no router). From the top: the 5 x 6 units of each half (Cs1, the four
+DAC units and Ci1 of one side inside a ring of shorted dummies, the rows
+above and below cut to 4.6 µm); a channel of met2 tracks where the
+bottom-plate lines meet the switches; the switch row (NMOS outside, PMOS in
+one well across the axis); a bus of met2 tracks for the clocks, the DAC
+gate lines and the references; and `ota1` along the bottom, centred on the
+same axis, its input pair (32 fingers a side) and output sinks in ABBA order
+between dummies, its two branches mirrored. Each net leaves its strip of
+devices in its own met3 column, up to the channel or down to the bus. Every
+clock runs on one track whose two halves mirror, so it couples alike onto
+the two top-plate islands; the strap that brings the top plates down
+crosses the channel over a VCM-tied met3 shield (couplings in
+`doc/couplings.md`). The script checks that no two nets' routes meet before
+it writes the GDS. The picture `doc/int1_layout.png` is written by
+`layout/int1.py` (`$PYTHON_EXE layout/int1.py build/layout/int1.gds
+doc/int1_layout.png`).
 
 ![int1 layout](doc/int1_layout.png)
 
@@ -211,8 +220,8 @@ layout/int1.py build/layout/int1.gds doc/int1_layout.png`).
 the whole sign-off of `signoff/ullshaper.toml`, and `.ci/run` does what CI
 does (installs the Python packages, `make test`, `make extracted`, then
 `signoff run` on each configuration in `signoff/`: `ullshaper.toml`, kind
-models, and `int1.toml`, kind analog, with DRC, LVS and the extracted
-settling row). Outside CI, `make mismatch` runs `quant` on 20 fixed-seed
+models, and `int1.toml`, kind analog, with DRC, LVS, the extracted
+settling row and the drift row `int1_drift`). Outside CI, `make mismatch` runs `quant` on 20 fixed-seed
 mismatch draws at tt and prints each comparator's untrimmed offset, and
 `make crossings` runs each block's shortest bench at the corners outside CI
 (`benches/crossings.toml`).
@@ -276,10 +285,10 @@ that everything that failed stands in `signoff/pending`.
 | folder | what |
 |---|---|
 | `ip/` | one leaf cell a file, and the top `ullshaper.spice` |
-| `benches/` | plain ngspice decks: `dc`, `ota1_ac`, `ota2_ac`, `settle`, `settle_int1`, `startup`, `noise` (rows); `quant`, `clkgen`, `cosim`, `spike`, `sine`, `drift` (design and review benches); `decisions.inc` (time points over each decision); `crossings.toml` and `offsets.py` |
-| `layout/` | `int1.py`, the klayout.db script that draws `int1`; `merge_fingers.py`, which folds the fingers of Magic's netlist of `int1` back into devices |
+| `benches/` | plain ngspice decks: `dc`, `ota1_ac`, `ota2_ac`, `settle`, `settle_int1`, `drift`, `startup`, `noise` (rows); `quant`, `clkgen`, `cosim`, `spike`, `sine` (design and review benches); `decisions.inc` (time points over each decision); `crossings.toml` and `offsets.py` |
+| `layout/` | `int1.py`, the klayout.db script that draws `int1`; `merge_fingers.py`, which folds the fingers of Magic's netlist of `int1` back into devices; `couplings.py`, which reads each clock and DAC line's coupling onto the top plates from Magic's netlist |
 | `rtl/` | the DWA logic and its co-simulation wrapper |
 | `model/` | the ideal loop of the architecture (`loop.py`) and the DWA pointer (`dwa.py`); the model of errors and noise is not built yet |
 | `signoff/` | `ullshaper.toml` (kind models), `int1.toml` (kind analog), the locked limits copies, `pending` |
 | `tests/` | pytest, the Icarus bench of the logic (`tests/rtl/`), `faults/*.patch` |
-| `doc/` | `design_review.rst`, `failures.md`, `offsets.md` (comparator offsets over 20 draws), `crossings.md` (the corners outside CI), `int1_layout.png` |
+| `doc/` | `design_review.rst`, `failures.md`, `offsets.md` (comparator offsets over 20 draws), `crossings.md` (the corners outside CI), `couplings.md` (lines onto the top-plate islands), `int1_layout.png` |
