@@ -717,20 +717,19 @@ WELL_GAP = 3200
 STRIP_GAP = 2400
 
 
-def place_row(c, x, row, routes, risers):
-    strips = {}
+def place_row(c, x, row, risers):
+    """The strips left to right from x, STRIP_GAP apart (or at their own x); returns the end."""
     for name, kind, w, l, seq, ups, downs, above, *at in row:
         x = at[0] if at else x
-        gates = {item for item in seq[1::2]}
-        strip = Strip(c, x, Y_DIFF + 515 + w, kind, w, l, seq, (), bottom=gates, extend=0, align=True,
+        gates = set(seq[1::2])
+        strip = Strip(c, x, Y_DIFF + 515 + w, kind, w, l, seq, (), bottom=gates, align=True,
                       above=above, order=ups + [n for n in downs if n not in gates])
-        strips[name] = strip
-        columns(c, strip, ups, downs, routes, risers)
+        columns(c, strip, ups, downs, risers)
         x = strip.x2 + STRIP_GAP
-    return strips, x - STRIP_GAP
+    return x - STRIP_GAP
 
 
-def columns(c, strip, ups, downs, routes, risers):
+def columns(c, strip, ups, downs, risers):
     """Each net leaves its strip in its own column: gates at their bar's centre, the rest in
     the next free column from the strip's left edge, 0.8 um apart within each direction."""
     for direction, nets in (("up", ups), ("down", downs)):
@@ -786,9 +785,8 @@ def draw_array(c, routes):
 def draw_half(c, routes, ports):
     ends = draw_array(c, routes)
     risers = []
-    n_strips, x = place_row(c, N_START, N_ROW, routes, risers)
-    n_end = x
-    p_strips, p_end = place_row(c, x + WELL_GAP, P_ROW, routes, risers)
+    n_end = place_row(c, N_START, N_ROW, risers)
+    place_row(c, n_end + WELL_GAP, P_ROW, risers)
 
     # taps and the well
     well = n_end + WELL_GAP // 2
@@ -873,7 +871,6 @@ def draw_half(c, routes, ports):
         if isinstance(key, tuple) and (net in INT1_PORTS) and (not c.axes or net not in SHARED):
             c.label("met2", net, X_PIN + 200, y)
     c.label("met2", "outp", min(spans["outp"]) - 200, channel_y("outp"))
-    return n_strips, p_strips
 
 
 def draw_shared(c, routes, ports):
@@ -883,7 +880,7 @@ def draw_shared(c, routes, ports):
                                     (INVERTER_P, "p", 840, ["vdd", "rstn", "rst"], "vdd")):
         strip = Strip(c, x, Y_DIFF + 515 + w, kind, w, 150, seq, (), bottom={"rstn"}, lvt=False, align=True,
                       above=1600, order=[up_net, "rst"])
-        columns(c, strip, [up_net], ["rstn", "rst"], routes, risers)
+        columns(c, strip, [up_net], ["rstn", "rst"], risers)
     for direction, net, x, y, strip in risers:
         routes.riser(c, net, x, y, Y_TAP if direction == "up" else bus_y(net))
     for net, (dx, _) in ports.items():
