@@ -85,7 +85,9 @@ cd0 dout0 0 20f
 .csparam per={per}
 .csparam dcin={dcin}
 .csparam vsup={vdd}
-.option klu
+* The default sparse solver, not KLU: with KLU the run at tt on the mirrored
+* int1 crawled from the end of the ramp on, its steps cut eightfold every
+* 0.9 ns (doc/failures.md).
 * reltol 2e-3 and a 40 ns step: the common modes match a reltol 3e-4 run within
 * 0.3 mV, where the sign-off's reltol with 10 ns steps drifts 4 mV (tt)
 .option reltol=2e-3

@@ -551,3 +551,15 @@ the fix. Newest last.
   value first read, while those of plain sources followed.
 - Fix: the case enters through three DC sources (m40, s01, s23) that the
   B-sources read as node voltages.
+
+## startup: KLU crawled after the supply ramp at tt
+- Failed: in the first `.ci/run` with the mirrored `int1`, `startup` at tt
+  ran past 40 minutes (the other corners took 7 to 10) and CI was stopped.
+  From the end of the ramp on, ngspice advanced some 6 ns a second: its
+  steps grew 0.13, 0.26, 0.52 ns and were then cut eightfold, every 0.9 ns,
+  with every saved node at rest.
+- Cause: the KLU solver that `startup` selected. On the same deck to 12 us,
+  with KLU the run stood at 10.6 us after 200 s, and with the default sparse
+  solver it was at 12 us, as fast as the earlier `int1` with KLU (private
+  runs, not kept). A change of the input bridges, tried first, did not help.
+- Fix: `startup` uses the default solver.
