@@ -35,23 +35,20 @@ so NTF = (1 - z^-1)^2 and STF = 1.
 
 ## Results
 
-The head does not pass its sign-off. In the whole modulator, rows
-`track_tt` and `track` miss at -70 % (1.04 % at tt and ss_hot, 1.25 % at
-ff_hot, limit 1 %), and `int1_settle` gives no value at ff_hot. Both come
-from the drawn `int1`'s unequal clock couplings onto its top plates (design
-review R17), which the next layout is to remove. The model's rows, the
-flow's rows and the CI cost are not met yet. Each is listed with its
-figures in `signoff/pending`. Figures below are from the `.ci/run` of
-commit ff735b5 (see Runtime) unless a line names another run; the commits
-after it change only this file, `doc/failures.md`, the reasons in
-`signoff/pending`, the clock source of the design bench `cosim`, which CI
-does not run, and the line breaks of one time-point source in `startup`
-(same netlist).
+The head does not pass its sign-off: the model's rows (`sndr`, `sfdr`,
+`agreement`), the flow's three rows and the CI cost are not met yet, and
+each is listed with its reason in `signoff/pending`. Every transistor-level
+row of the specification is met at the four corners and on both mismatch
+draws. Figures below are from the `.ci/run` of commit CIHEAD (see Runtime)
+unless a line names another run.
 
 `signoff/int1.toml`: SIGNOFF PASS. DRC clean in KLayout and Magic, LVS
-matched for `int1` and `ota1`, planted fault 3 caught, and `int1_settle` on
-the extracted `int1` alone 89.2, 108.1, 110.8 and 87.5 ns at tt, ss_cold,
-ss_hot and ff_hot (limit 160 ns).
+matched for `int1` and `ota1`, planted fault 3 caught. On the extracted
+`int1` alone, `int1_settle` is 88.4, 107.4, 114.8 and 86.0 ns at tt,
+ss_cold, ss_hot and ff_hot (limit 160 ns, steps 0.4967 to 0.4990 V), and
+the project's row `int1_drift` (x1's drift per cycle at zero input, at most
+0.5 mV) reads 0.061, 0.059, 0.070 and 0.071 mV. The drawing before this
+head drifted by 4.6 to 6.3 mV a cycle (`doc/couplings.md`).
 
 The whole modulator with `int1` extracted (fingers merged), `dc` over 120
 cycles from 16.5 cycles after reset. "Overlap" is the worst overlap between
@@ -62,34 +59,34 @@ cores, which is about its CPU time.
 
 | corner, input | err_pct | swing_v | sampled swing | wrong decisions (worst, mV) | overlap (mV) | latch_upsets | run time (s) |
 |---|---|---|---|---|---|---|---|
-| tt, -70 % | 1.04 % | 0.348 V | 0.211 V | 0 (9) | 1.5 | 0 | 353 |
-| tt, 0 | 0.83 % | 0.465 V | 0.223 V | 0 (28) | 0.0 | 0 | 345 |
-| tt, +70 % | 0.62 % | 0.341 V | 0.207 V | 0 (7) | 0.0 | 0 | 436 |
-| tt, -70 %, draw 1 | 0.83 % | 0.217 V | 0.157 V | 0 (45) | 0.0 | 0 | 350 |
-| tt, -70 %, draw 2 | 0.83 % | 0.332 V | 0.167 V | 0 (14) | 0.0 | 0 | 337 |
-| tt, +70 %, draw 1 | 0.62 % | 0.392 V | 0.235 V | 1 (50) | 6.9 | 0 | 370 |
-| tt, +70 %, draw 2 | 0.42 % | 0.337 V | 0.188 V | 0 (16) | 0.0 | 0 | 359 |
-| ss_cold, -70 % | 0.83 % | 0.305 V | 0.197 V | 0 (3) | 0.0 | 0 | 481 |
-| ss_cold, 0 | 0.62 % | 0.265 V | 0.210 V | 0 (4) | 0.7 | 0 | 480 |
-| ss_cold, +70 % | 0.42 % | 0.280 V | 0.187 V | 0 (0) | 0.0 | 0 | 515 |
-| ss_hot, -70 % | 1.04 % | 0.348 V | 0.200 V | 0 (8) | 0.0 | 0 | 480 |
-| ss_hot, 0 | 0.62 % | 0.287 V | 0.217 V | 0 (10) | 0.0 | 0 | 438 |
-| ss_hot, +70 % | 0.42 % | 0.353 V | 0.213 V | 0 (8) | 0.0 | 0 | 447 |
-| ff_hot, -70 % | 1.25 % | 0.391 V | 0.196 V | 0 (15) | 0.0 | 0 | 407 |
-| ff_hot, 0 | 0.83 % | 0.296 V | 0.182 V | 0 (12) | 0.0 | 0 | 383 |
-| ff_hot, +70 % | 0.83 % | 0.366 V | 0.211 V | 0 (14) | 0.0 | 0 | 372 |
+| tt, -70 % | 0.00 % | 0.356 V | 0.218 V | 0 (0) | 0.0 | 0 | 426 |
+| tt, 0 | 0.00 % | 0.081 V | 0.081 V | 0 (0) | 0.0 | 0 | 389 |
+| tt, +70 % | 0.21 % | 0.393 V | 0.207 V | 0 (0) | 0.0 | 0 | 445 |
+| tt, -70 %, draw 1 | 0.21 % | 0.354 V | 0.164 V | 0 (50) | 0.0 | 0 | 414 |
+| tt, -70 %, draw 2 | 0.21 % | 0.390 V | 0.215 V | 3 (79) | 0.0 | 0 | 449 |
+| tt, +70 %, draw 1 | 0.42 % | 0.386 V | 0.210 V | 0 (24) | 0.0 | 0 | 417 |
+| tt, +70 %, draw 2 | 0.42 % | 0.329 V | 0.173 V | 0 (33) | 9.0 | 0 | 425 |
+| ss_cold, -70 % | 0.21 % | 0.293 V | 0.213 V | 0 (0) | 0.0 | 0 | 449 |
+| ss_cold, 0 | 0.00 % | 0.054 V | 0.054 V | 0 (0) | 0.0 | 0 | 426 |
+| ss_cold, +70 % | 0.00 % | 0.288 V | 0.192 V | 0 (1) | 0.0 | 0 | 430 |
+| ss_hot, -70 % | 0.00 % | 0.336 V | 0.186 V | 0 (4) | 0.0 | 0 | 443 |
+| ss_hot, 0 | 0.00 % | 0.022 V | 0.022 V | 0 (0) | 0.0 | 0 | 388 |
+| ss_hot, +70 % | 0.00 % | 0.319 V | 0.199 V | 0 (7) | 0.0 | 0 | 358 |
+| ff_hot, -70 % | 0.00 % | 0.396 V | 0.209 V | 0 (0) | 0.0 | 0 | 315 |
+| ff_hot, 0 | 0.00 % | 0.036 V | 0.035 V | 0 (0) | 0.0 | 0 | 295 |
+| ff_hot, +70 % | 0.21 % | 0.371 V | 0.190 V | 0 (0) | 0.0 | 0 | 361 |
 
-Every decision at the four corners agrees with y within 28 mV of the ideal
-threshold (the comparators' in-loop offset at tt), with no overlap over
-1.5 mV and no latch turned between decision and logic. The averaged codes
-all read low, by 2 to 6 in 120 cycles: the drawn `int1`'s unequal clock
-couplings put an input offset of some 0.6 to 0.8 % of span on the loop
-(review R17), and at -70 % at tt, ss_hot and ff_hot that takes `track`
-over 1 %. On the two mismatch draws (rows `track_mc` and `swing_mc`, met)
-the comparators carry their untrimmed random offsets (a sigma of 32 to
-41 mV referred to y): draw 1 at +70 % decided once 50 mV against the ideal
-threshold, with an overlap of 6.9 mV, so that decision was the comparator's
-offset and not a turned latch.
+At the four corners every averaged code is within one code in 120 of the
+ideal (0.21 % of span at most; `track_tt` and `track`, limit 1 %, met), and
+every decision agrees with y within 7 mV of the ideal threshold, with no
+overlap and no latch turned between decision and logic. Before the
+mirrored `int1` the codes ran 2 to 6 low in 120 (up to 1.25 % at ff_hot,
+-70 %). On the two mismatch draws (rows `track_mc` and `swing_mc`, met) the
+comparators carry their untrimmed random offsets (a sigma of 32 to 41 mV
+referred to y): draw 2 at -70 % decided three times up to 79 mV against the
+ideal threshold with no overlap, and draw 2 at +70 % shows an overlap of
+9 mV; those are the comparators' offsets, and the codes stay within half a
+code of ideal (0.42 %).
 
 Other rows at tt, ss_cold, ss_hot and ff_hot:
 
@@ -97,33 +94,30 @@ Other rows at tt, ss_cold, ss_hot and ff_hot:
 |---|---|---|---|---|---|
 | ota1 gain, worst of rest, ±0.3 and ±0.6 V output (dB) | 72.9 | 70.8 | 67.1 | 72.9 | >= 60 |
 | ota1 gain at rest (dB) | 74.1 | 72.6 | 72.2 | 74.3 | |
-| ota1 phase margin, worse phase (deg) | 77.0 | 73.5 | 82.0 | 74.5 | >= 60 |
-| ota1 CMFB phase margin (deg) | 91.2 | 97.7 | 93.6 | 89.6 | >= 45 |
+| ota1 phase margin, worse phase (deg) | 77.1 | 73.4 | 82.0 | 74.5 | >= 60 |
+| ota1 CMFB phase margin (deg) | 91.3 | 97.5 | 93.6 | 90.0 | >= 45 |
 | ota2 gain, worst over the swing (dB) | 66.4 | 66.0 | 64.3 | 65.5 | |
-| ota2 phase margin (deg) | 83.1 | 80.0 | 89.6 | 81.2 | >= 60 |
+| ota2 phase margin (deg) | 83.1 | 80.0 | 89.5 | 81.2 | >= 60 |
 | ota2 CMFB phase margin (deg) | 91.2 | 103.3 | 98.6 | 89.3 | >= 45 |
-| `settle`, extracted `int1` with the top's wire loads (ns) | 78.1 | 105.3 | 104.0 | no value (step 0.488 V) | <= 160 |
+| `settle`, extracted `int1` with the top's wire loads (ns) | 77.2 | 104.2 | 105.9 | 71.4 | <= 160 |
+| `settle` step (V, bench demands 0.49 to 0.51) | 0.4966 | 0.4970 | 0.4969 | 0.4961 | |
 | `startup` t_us | 0 | 0 | 0 | 0 | <= 20 |
-| x1 common mode off VCM at the end of `startup` (mV) | 17.2 | 16.6 | 17.5 | 17.1 | 25 |
-| `noise`, stretch row (µVrms, estimate from .noise) | 28.8 | 23.7 | 29.9 | 32.8 | <= 25 |
+| x1 common mode off VCM at the end of `startup` (mV) | 8.7 | 12.6 | 12.5 | 7.6 | 25 |
+| `noise`, stretch row (µVrms, estimate from .noise) | 28.6 | 23.5 | 29.7 | 32.6 | <= 25 |
 
-`settle` demands a step of 0.49 to 0.51 V, and the extracted `int1` steps
-by 0.488 V at ff_hot (0.490 to 0.492 V elsewhere; the schematic's 0.497 V),
-which review R17 ties to the same couplings. Power at tt is 0.424 mW
-(limit 1.1 mW). Faults: the DWA pointer fault fails `logic_bench`; with VCM
-and the bias reference swapped on ota1's CMFB refresh caps, the output
-common mode in `ota1_ac` leaves VCM, the bench prints no gain, and
-`ota1_gain` fails at every corner, which signoff counts as caught.
+Power at tt is 0.425 mW (limit 1.1 mW). Faults: the DWA pointer fault
+fails `logic_bench`; with VCM and the bias reference swapped on ota1's CMFB
+refresh caps, the output common mode in `ota1_ac` leaves VCM, the bench
+prints no gain, and `ota1_gain` fails at every corner, which signoff counts
+as caught.
 
-Outside CI (`make mismatch`, `make crossings`, 2026-12-24, before this
-head's changes to `ota1`): each comparator's untrimmed offset referred to y
-has a sigma of 32.1 to 40.6 mV over 20 draws (document "Comparator offsets
-over mismatch"), and every block bench held its rows at the seven extra
-corners except `settle`, whose step of the extracted `int1` is 0.4879 to
-0.4890 V where capacitors are low (document "Crossings: corners outside the
-sign-off"). A `make crossings` run of `ota1_ac` alone with the new `ota1`,
-made while it was designed and not kept, gave 67.0 to 74.1 dB at those
-corners.
+Outside CI (`make crossings`, 2026-12-25, on this drawing; `make mismatch`,
+2026-12-24): `settle`, `drift` and `ota1_ac` hold their rows at the seven
+extra corners (settling 59.8 to 91.2 ns, steps 0.4959 to 0.4970 V, drift
+0.055 to 0.088 mV a cycle, ota1 gain 67.0 to 74.1 dB; document "Crossings:
+corners outside the sign-off"), and each comparator's untrimmed offset
+referred to y has a sigma of 32.1 to 40.6 mV over 20 draws (document
+"Comparator offsets over mismatch").
 
 ## Runtime (review findings R4, R16 and R22)
 
@@ -135,29 +129,23 @@ machine may have 2 cores: at most 150 CPU-minutes.
 | `.ci/run` of commit 3ef3443, clean clone, empty HOME, machine otherwise idle (2026-12-24): int1 SIGNOFF PASS, ullshaper SIGNOFF OPEN, exit 0 | 87 min 57 s | 567.9 min |
 | `signoff run signoff/ullshaper.toml` of this head's work tree before its last bench change, three other `startup` runs beside it (its own `startup` at tt aborted, see design failures) | 25 min 19 s | 168.4 min |
 | `.ci/run` of commit ff735b5, clean clone, empty HOME, machine otherwise idle (2026-12-24): make test 88 passed, int1 SIGNOFF PASS, ullshaper SIGNOFF OPEN (spec 1214 s, faults 102 s), exit 0 | 22 min 38 s | 156.0 min |
+| `.ci/run` of commit d55fe53, clean clone, empty HOME (2026-12-25): as below, but planted fault 2's patch no longer applied to the redrawn `ota1` (faults ERROR, exit 1) | 21 min 18 s | 153.3 min |
+| `.ci/run` of commit CIHEAD, clean clone, empty HOME, machine otherwise idle (2026-12-25): CIRESULT | CIWALL | CICPU |
 
-Run time of each simulation in the `.ci/run` above (wall time of one
+Run time of each simulation in the `.ci/run` of CIHEAD (wall time of one
 ngspice thread among eight runs on eight cores, about its CPU time):
 
-| bench | runs | each (s) | total (CPU-min) |
-|---|---|---|---|
-| `dc`, 4 corners x 3 inputs | 12 | 345 to 515 | 85.6 |
-| `dc`, 2 draws x 2 inputs at tt | 4 | 337 to 370 | 23.6 |
-| `startup` | 4 | 327 to 460 | 25.2 |
-| `ota1_ac` (extracted ota1) | 4 | 94 to 104 | 6.6 |
-| `ota2_ac`, `settle`, `noise` | 12 | 36 to 48 | 8.3 |
-| faults (`ota1_ac` with fault 2 at 4 corners, the logic bench) | | | 1.7 (wall) |
-| `int1.toml` (DRC, LVS, PEX, `settle` and `drift` at 4 corners, fault 3) | | | under 1 (wall) |
+CITABLE
 
 The 150 CPU-minute budget is not met (key `ci_cost` in `signoff/pending`).
-The 16 `dc` runs are most of it. Each costs 340 to 520 s, against about
-1,000 s before this head: its time points now follow the circuit's own p1d
-and lat (fine points over about 2 ns of regeneration instead of a fixed
-7 ns ladder), and the extracted `int1` has its fingers merged (101
-transistors instead of 239, about a fifth less CPU time). `.option
-bypass=1` would save another fifth but moved the averaged code at +70 % by
-one in 120 at each corner, so it is not taken. On a 2-core machine the whole run
-takes about half its CPU time in wall time, inside CI's 120 minutes.
+The 16 `dc` runs are most of it (290 to 450 s each). `startup` costs more
+than before (440 to 570 s against 330 to 460): with the mirrored `int1` it
+runs on the default sparse solver, since KLU crawled after the supply ramp
+at tt (design failures, "startup: KLU crawled after the supply ramp at
+tt"). `.option bypass=1` would save about a fifth of `dc` but moved the
+averaged code at +70 % by one in 120 at each corner, so it is not taken. On
+a 2-core machine the whole run takes about half its CPU time in wall time,
+inside CI's 120 minutes.
 
 ## Blocks
 
