@@ -39,8 +39,9 @@ The head does not pass its sign-off: the model's rows (`sndr`, `sfdr`,
 `agreement`), the flow's three rows and the CI cost are not met yet, and
 each is listed with its reason in `signoff/pending`. Every transistor-level
 row of the specification is met at the four corners and on both mismatch
-draws. Figures below are from the `.ci/run` of commit CIHEAD (see Runtime)
-unless a line names another run.
+draws. Figures below are from the `.ci/run` of commit 8756c0e (see Runtime)
+unless a line names another run. The commits after 8756c0e change only this file and the
+reason text of `ci_cost` in `signoff/pending`.
 
 `signoff/int1.toml`: SIGNOFF PASS. DRC clean in KLayout and Magic, LVS
 matched for `int1` and `ota1`, planted fault 3 caught. On the extracted
@@ -59,22 +60,22 @@ cores, which is about its CPU time.
 
 | corner, input | err_pct | swing_v | sampled swing | wrong decisions (worst, mV) | overlap (mV) | latch_upsets | run time (s) |
 |---|---|---|---|---|---|---|---|
-| tt, -70 % | 0.00 % | 0.356 V | 0.218 V | 0 (0) | 0.0 | 0 | 426 |
-| tt, 0 | 0.00 % | 0.081 V | 0.081 V | 0 (0) | 0.0 | 0 | 389 |
-| tt, +70 % | 0.21 % | 0.393 V | 0.207 V | 0 (0) | 0.0 | 0 | 445 |
-| tt, -70 %, draw 1 | 0.21 % | 0.354 V | 0.164 V | 0 (50) | 0.0 | 0 | 414 |
-| tt, -70 %, draw 2 | 0.21 % | 0.390 V | 0.215 V | 3 (79) | 0.0 | 0 | 449 |
-| tt, +70 %, draw 1 | 0.42 % | 0.386 V | 0.210 V | 0 (24) | 0.0 | 0 | 417 |
-| tt, +70 %, draw 2 | 0.42 % | 0.329 V | 0.173 V | 0 (33) | 9.0 | 0 | 425 |
-| ss_cold, -70 % | 0.21 % | 0.293 V | 0.213 V | 0 (0) | 0.0 | 0 | 449 |
-| ss_cold, 0 | 0.00 % | 0.054 V | 0.054 V | 0 (0) | 0.0 | 0 | 426 |
-| ss_cold, +70 % | 0.00 % | 0.288 V | 0.192 V | 0 (1) | 0.0 | 0 | 430 |
-| ss_hot, -70 % | 0.00 % | 0.336 V | 0.186 V | 0 (4) | 0.0 | 0 | 443 |
-| ss_hot, 0 | 0.00 % | 0.022 V | 0.022 V | 0 (0) | 0.0 | 0 | 388 |
-| ss_hot, +70 % | 0.00 % | 0.319 V | 0.199 V | 0 (7) | 0.0 | 0 | 358 |
-| ff_hot, -70 % | 0.00 % | 0.396 V | 0.209 V | 0 (0) | 0.0 | 0 | 315 |
-| ff_hot, 0 | 0.00 % | 0.036 V | 0.035 V | 0 (0) | 0.0 | 0 | 295 |
-| ff_hot, +70 % | 0.21 % | 0.371 V | 0.190 V | 0 (0) | 0.0 | 0 | 361 |
+| tt, -70 % | 0.00 % | 0.356 V | 0.218 V | 0 (0) | 0.0 | 0 | 501 |
+| tt, 0 | 0.00 % | 0.081 V | 0.081 V | 0 (0) | 0.0 | 0 | 494 |
+| tt, +70 % | 0.21 % | 0.393 V | 0.207 V | 0 (0) | 0.0 | 0 | 503 |
+| tt, -70 %, draw 1 | 0.21 % | 0.354 V | 0.164 V | 0 (50) | 0.0 | 0 | 460 |
+| tt, -70 %, draw 2 | 0.21 % | 0.390 V | 0.215 V | 3 (79) | 0.0 | 0 | 474 |
+| tt, +70 %, draw 1 | 0.42 % | 0.386 V | 0.210 V | 0 (24) | 0.0 | 0 | 425 |
+| tt, +70 %, draw 2 | 0.42 % | 0.329 V | 0.173 V | 0 (33) | 9.0 | 0 | 441 |
+| ss_cold, -70 % | 0.21 % | 0.293 V | 0.213 V | 0 (0) | 0.0 | 0 | 520 |
+| ss_cold, 0 | 0.00 % | 0.054 V | 0.054 V | 0 (0) | 0.0 | 0 | 491 |
+| ss_cold, +70 % | 0.00 % | 0.288 V | 0.192 V | 0 (1) | 0.0 | 0 | 548 |
+| ss_hot, -70 % | 0.00 % | 0.336 V | 0.186 V | 0 (4) | 0.0 | 0 | 498 |
+| ss_hot, 0 | 0.00 % | 0.022 V | 0.022 V | 0 (0) | 0.0 | 0 | 441 |
+| ss_hot, +70 % | 0.00 % | 0.319 V | 0.199 V | 0 (7) | 0.0 | 0 | 501 |
+| ff_hot, -70 % | 0.00 % | 0.396 V | 0.209 V | 0 (0) | 0.0 | 0 | 402 |
+| ff_hot, 0 | 0.00 % | 0.036 V | 0.035 V | 0 (0) | 0.0 | 0 | 423 |
+| ff_hot, +70 % | 0.21 % | 0.371 V | 0.190 V | 0 (0) | 0.0 | 0 | 439 |
 
 At the four corners every averaged code is within one code in 120 of the
 ideal (0.21 % of span at most; `track_tt` and `track`, limit 1 %, met), and
@@ -130,22 +131,33 @@ machine may have 2 cores: at most 150 CPU-minutes.
 | `signoff run signoff/ullshaper.toml` of this head's work tree before its last bench change, three other `startup` runs beside it (its own `startup` at tt aborted, see design failures) | 25 min 19 s | 168.4 min |
 | `.ci/run` of commit ff735b5, clean clone, empty HOME, machine otherwise idle (2026-12-24): make test 88 passed, int1 SIGNOFF PASS, ullshaper SIGNOFF OPEN (spec 1214 s, faults 102 s), exit 0 | 22 min 38 s | 156.0 min |
 | `.ci/run` of commit d55fe53, clean clone, empty HOME (2026-12-25): as below, but planted fault 2's patch no longer applied to the redrawn `ota1` (faults ERROR, exit 1) | 21 min 18 s | 153.3 min |
-| `.ci/run` of commit CIHEAD, clean clone, empty HOME, machine otherwise idle (2026-12-25): CIRESULT | CIWALL | CICPU |
+| `.ci/run` of commit 8756c0e, clean clone, empty HOME, machine otherwise idle (2026-12-25): make test 88 passed, int1 SIGNOFF PASS, ullshaper SIGNOFF OPEN (spec 1452 s, faults 130 s), exit 0; the same figures as the run of d55fe53 (values.csv identical), each simulation 10 to 25 % slower | 27 min 0 s | 189.3 min |
 
-Run time of each simulation in the `.ci/run` of CIHEAD (wall time of one
+Run time of each simulation in the `.ci/run` of 8756c0e (wall time of one
 ngspice thread among eight runs on eight cores, about its CPU time):
 
-CITABLE
+| bench | runs | each (s) | total (CPU-min) |
+|---|---|---|---|
+| `dc`, 4 corners x 3 inputs | 12 | 402 to 548 | 96.0 |
+| `dc`, 2 draws x 2 inputs at tt | 4 | 425 to 474 | 30.0 |
+| `startup` | 4 | 551 to 684 | 40.2 |
+| `ota1_ac` (extracted ota1) | 4 | 68 to 88 | 5.4 |
+| `ota2_ac`, `settle`, `noise` | 12 | 38 to 57 | 8.7 |
+| faults (`ota1_ac` with fault 2 at 4 corners, the logic bench) | | | 2.2 (wall) |
+| `int1.toml` (DRC, LVS, PEX, `settle` and `drift` at 4 corners, fault 3) | | | under 1 (wall) |
 
 The 150 CPU-minute budget is not met (key `ci_cost` in `signoff/pending`).
-The 16 `dc` runs are most of it (290 to 450 s each). `startup` costs more
-than before (440 to 570 s against 330 to 460): with the mirrored `int1` it
+The 16 `dc` runs are most of it. Nearly the same work (without fault 2's
+four `ota1_ac` runs) took 153.3 CPU-minutes in the run of d55fe53 half an
+hour earlier (`dc` 295 to 449 s, `startup` 444 to 566 s
+a run), so the machine's speed moves the figure by a fifth. `startup` costs
+more than before this head (330 to 460 s in the run of ff735b5): with the mirrored `int1` it
 runs on the default sparse solver, since KLU crawled after the supply ramp
 at tt (design failures, "startup: KLU crawled after the supply ramp at
 tt"). `.option bypass=1` would save about a fifth of `dc` but moved the
 averaged code at +70 % by one in 120 at each corner, so it is not taken. On
-a 2-core machine the whole run takes about half its CPU time in wall time,
-inside CI's 120 minutes.
+a 2-core machine the whole run takes about half its CPU time in wall time
+(about 95 minutes for this run), inside CI's 120 minutes.
 
 ## Blocks
 
