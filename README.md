@@ -37,11 +37,12 @@ so NTF = (1 - z^-1)^2 and STF = 1.
 
 The head does not pass its sign-off: the model's rows (`sndr`, `sfdr`,
 `agreement`), the flow's three rows and the CI cost are not met yet, and
-each is listed with its reason in `signoff/pending`. Every transistor-level
-row of the specification is met at the four corners and on both mismatch
-draws. Figures below are from the `.ci/run` of commit 8756c0e (see Runtime)
-unless a line names another run. The commits after 8756c0e change only this file and the
-reason text of `ci_cost` in `signoff/pending`.
+each is listed with its reason in `signoff/pending`. Every other row of the
+specification is met at the four corners and on both mismatch draws; the
+stretch row for noise (25 µVrms, a goal that does not gate) is missed at
+three corners. Figures below are from the `.ci/run` of commit 8756c0e (see
+Runtime) unless a line names another run. The commits after 8756c0e change
+only this file and the reason text of `ci_cost` in `signoff/pending`.
 
 `signoff/int1.toml`: SIGNOFF PASS. DRC clean in KLayout and Magic, LVS
 matched for `int1` and `ota1`, planted fault 3 caught. On the extracted
