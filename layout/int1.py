@@ -59,8 +59,7 @@ class Canvas:
         self.cell.shapes(number).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def label(self, metal, text, x, y, half=150):
-        for axis in self.axes:
-            x = 2 * axis - x
+        x = self.x(x)
         text = self.names.get(text, text)
         self.cell.shapes(self.layout.layer(*LABELS[metal])).insert(db.Text(text, x, y))
         self.cell.shapes(self.layout.layer(*PINS[metal])).insert(db.Box(x - half, y - half, x + half, y + half))
@@ -297,13 +296,74 @@ def mim(c, x, y, size, tie_top=False, strap=False, flip=False, height=None):
 
 
 # ROUTES
+class Routes:
+    """Route shapes by net, checked for touching shapes of two nets on one layer."""
+
+    SPACE = {"met2": 140, "met3": 300, "met4": 300}
+
+    def __init__(self):
+        self.shapes = []
+        self.vias = []
+
+    def add(self, c, layer, net, x1, y1, x2, y2):
+        c.box(layer, x1, y1, x2, y2)
+        self.record(c, layer, net, x1, y1, x2, y2)
+
+    def record(self, c, layer, net, x1, y1, x2, y2):
+        x1, x2 = c.x(x1), c.x(x2)
+        net = c.names.get(net, net) if c.axes else net
+        self.shapes.append((layer, net, db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+
+    def track(self, c, net, x1, x2, y):
+        self.add(c, "met2", net, x1, y - 170, x2, y + 170)
+
+    def via2(self, c, net, x, y):
+        near = [vx for vnet, vx, vy in self.vias if vnet == c.names.get(net, net) and vy == y
+                and 0 < abs(vx - c.x(x)) < GRID]
+        if near:
+            self.add(c, "met3", net, min(x, c.x(near[0])) - 250, y - 250, max(x, c.x(near[0])) + 250, y + 250)
+            return
+        self.vias.append((c.names.get(net, net), c.x(x), y))
+        c.box("via2", x - 100, y - 100, x + 100, y + 100)
+        self.add(c, "met2", net, x - 150, y - 185, x + 150, y + 185)
+        self.add(c, "met3", net, x - 250, y - 250, x + 250, y + 250)
+
+    def via3(self, c, net, x, y):
+        c.box("via3", x - 100, y - 100, x + 100, y + 100)
+        self.add(c, "met3", net, x - 250, y - 250, x + 250, y + 250)
+        self.add(c, "met4", net, x - 250, y - 250, x + 250, y + 250)
+
+    def riser(self, c, net, x, y1, y2):
+        """met3 from a met2 bar or track at y1 to another at y2, as wide as its via pads."""
+        self.via2(c, net, x, y1)
+        self.via2(c, net, x, y2)
+        self.add(c, "met3", net, x - 250, min(y1, y2), x + 250, max(y1, y2))
+
+    def check(self):
+        by_layer = {}
+        for layer, net, box in self.shapes:
+            by_layer.setdefault(layer, []).append((net, box))
+        bad = []
+        for layer, items in by_layer.items():
+            space = self.SPACE[layer]
+            items.sort(key=lambda item: item[1].left)
+            for i, (net, box) in enumerate(items):
+                grown = box.enlarged(space, space)
+                for other, obox in items[i + 1:]:
+                    if obox.left > grown.right:
+                        break
+                    if other != net and grown.overlaps(obox):
+                        bad.append((layer, net, other, box, obox))
+        return bad
+
+
 class Wires:
     """Explicit wiring: met2 bars and tracks (horizontal), met3 drops (vertical), met4 tracks."""
 
     def __init__(self, canvas):
         self.c = canvas
         self.bars = {}                         # net -> [(x1, x2, y)] of met2
-        self.drops = []                        # (net, x1, x2, y1, y2) of met3
+        self.routes = Routes()                 # the met3 drops, checked for shorts
 
     def add(self, *strips):
         for strip in strips:
@@ -340,7 +400,7 @@ class Wires:
         """A met3 drop at x with via2 to the net's met2 at each y and via3 at each via3 y."""
         bottom, top = min((*ys, *via3)), max((*ys, *via3))
         self.c.box("met3", x - width // 2, bottom - 250, x + width // 2, top + 250)
-        self.drops.append((net, x - width // 2 - 50, x + width // 2 + 50, bottom - 250, top + 250))
+        self.routes.record(self.c, "met3", net, x - width // 2 - 50, bottom - 250, x + width // 2 + 50, top + 250)
         for y in ys:
             for vx in range(x - width // 2 + 200, x + width // 2 - 200 + 1, 800):
                 self.reach(net, vx, y)
@@ -363,10 +423,8 @@ class Wires:
 
     def check(self):
         """No two met3 drops of different nets closer than 0.3 um."""
-        for k, (net, x1, x2, y1, y2) in enumerate(self.drops):
-            for other, a1, a2, b1, b2 in self.drops[k + 1:]:
-                if other != net and a1 < x2 + 300 and x1 < a2 + 300 and b1 < y2 + 300 and y1 < b2 + 300:
-                    raise ValueError(f"met3 of {net} at {x1} meets {other} at {a1}")
+        for layer, net, other, box, other_box in self.routes.check():
+            raise ValueError(f"{layer} of {net} at {box} meets {other} at {other_box}")
 
 
 # OTA1
@@ -567,8 +625,8 @@ def draw_ota1(layout):
         half = max(width, 800) // 2
         c.box("met3", x - width // 2, bottom, x + width // 2, H)
         c.box("met3", x - half, H - 800, x + half, H)
-        w.drops.append((net, x - width // 2, x + width // 2, bottom, H))
-        w.drops.append((net, x - half, x + half, H - 800, H))
+        w.routes.record(c, "met3", net, x - width // 2, bottom, x + width // 2, H)
+        w.routes.record(c, "met3", net, x - half, H - 800, x + half, H)
         c.label("met3", net, x, H - 400)
         pads[net] = (x, H - 400)
     w.check()
@@ -617,68 +675,6 @@ def bus_y(net):
 
 def channel_y(net):
     return Y_CHANNEL + CHANNEL.index(net) * TRACK
-
-
-class Routes:
-    """Route shapes by net, checked for touching shapes of two nets on one layer."""
-
-    SPACE = {"met2": 140, "met3": 300, "met4": 300}
-
-    def __init__(self):
-        self.shapes = []
-        self.vias = []
-
-    def add(self, c, layer, net, x1, y1, x2, y2):
-        c.box(layer, x1, y1, x2, y2)
-        self.record(c, layer, net, x1, y1, x2, y2)
-
-    def record(self, c, layer, net, x1, y1, x2, y2):
-        for axis in c.axes:
-            x1, x2 = 2 * axis - x2, 2 * axis - x1
-        net = c.names.get(net, net) if c.axes else net
-        self.shapes.append((layer, net, db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
-
-    def track(self, c, net, x1, x2, y):
-        self.add(c, "met2", net, x1, y - 170, x2, y + 170)
-
-    def via2(self, c, net, x, y):
-        near = [vx for vnet, vx, vy in self.vias if vnet == c.names.get(net, net) and vy == y
-                and 0 < abs(vx - c.x(x)) < GRID]
-        if near:
-            self.add(c, "met3", net, min(x, c.x(near[0])) - 250, y - 250, max(x, c.x(near[0])) + 250, y + 250)
-            return
-        self.vias.append((c.names.get(net, net), c.x(x), y))
-        c.box("via2", x - 100, y - 100, x + 100, y + 100)
-        self.add(c, "met2", net, x - 150, y - 185, x + 150, y + 185)
-        self.add(c, "met3", net, x - 250, y - 250, x + 250, y + 250)
-
-    def via3(self, c, net, x, y):
-        c.box("via3", x - 100, y - 100, x + 100, y + 100)
-        self.add(c, "met3", net, x - 250, y - 250, x + 250, y + 250)
-        self.add(c, "met4", net, x - 250, y - 250, x + 250, y + 250)
-
-    def riser(self, c, net, x, y1, y2):
-        """met3 from a met2 bar or track at y1 to another at y2, as wide as its via pads."""
-        self.via2(c, net, x, y1)
-        self.via2(c, net, x, y2)
-        self.add(c, "met3", net, x - 250, min(y1, y2), x + 250, max(y1, y2))
-
-    def check(self):
-        by_layer = {}
-        for layer, net, box in self.shapes:
-            by_layer.setdefault(layer, []).append((net, box))
-        bad = []
-        for layer, items in by_layer.items():
-            space = self.SPACE[layer]
-            items.sort(key=lambda item: item[1].left)
-            for i, (net, box) in enumerate(items):
-                grown = box.enlarged(space - 1, space - 1)
-                for other, obox in items[i + 1:]:
-                    if obox.left > grown.right:
-                        break
-                    if other != net and grown.overlaps(obox):
-                        bad.append((layer, net, other, box, obox))
-        return bad
 
 
 def singles(units, gates, ref):
