@@ -42,7 +42,11 @@ specification is met at the four corners and on both mismatch draws; the
 stretch row for noise (25 µVrms, a goal that does not gate) is missed at
 three corners. Figures below are from the `.ci/run` of commit 8756c0e (see
 Runtime) unless a line names another run. The commits after 8756c0e change
-only this file and the reason text of `ci_cost` in `signoff/pending`.
+this file, the reason text of `ci_cost` in `signoff/pending`, and
+`layout/int1.py` without changing its GDS (one route checker in place of
+two; KLayout's LayoutDiff finds the two GDS files equal), with the two
+layout fault patches moved to the new line numbers; `signoff/int1.toml` was
+rerun on that head (SIGNOFF PASS).
 
 `signoff/int1.toml`: SIGNOFF PASS. DRC clean in KLayout and Magic, LVS
 matched for `int1` and `ota1`, planted fault 3 caught. On the extracted
