@@ -7,13 +7,15 @@
 #   make extracted int1 extracted by Magic, fingers merged: build/merged/int1.spice
 #   make mismatch quant on 20 fixed-seed mismatch draws at tt: comparator offsets
 #   make crossings each block's shortest bench at the corners outside CI
+#   make overload  full-scale DC then 0: the model at every corner on 20 draws (with the
+#                  stable input range), transistors at tt both ways (about 13 min each)
 SHELL   := /bin/bash
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/ullshaper.toml
 BUILD   := build
 
-.PHONY: all rtl layout extracted sim test signoff review mismatch crossings clean
+.PHONY: all rtl layout extracted sim test signoff review mismatch crossings overload clean
 
 all: rtl
 
@@ -63,6 +65,11 @@ mismatch: rtl
 
 crossings: rtl layout
 	signoff sim benches/crossings.toml ota1_ac ota2_ac settle drift quant clkgen cosim --out $(BUILD)/crossings -j 2
+
+overload: rtl extracted
+	signoff sim $(CONFIG) overload_model --out $(BUILD)/overload/model -j 2
+	signoff sim $(CONFIG) overload --corner tt --samples 0 --at dcin=1.0 --out $(BUILD)/overload/pos -j 1
+	signoff sim $(CONFIG) overload --corner tt --samples 0 --at dcin=-1.0 --out $(BUILD)/overload/neg -j 1
 
 clean:
 	rm -rf $(BUILD)

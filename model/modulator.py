@@ -19,7 +19,7 @@ LEAD = 128                      # cycles run before the record
 TONE_HZ = 6.5e3                 # target tone: 2nd and 3rd harmonics in band
 SNDR_DBFS = -3.5
 SFDR_DBFS = -6.0
-DC_RESET_CYCLES = 8             # dc bench: RST_N rises at 3 us, in cycle 7 after its decision
+DC_RESET_CYCLES = 3             # dc bench: RST_N rises at 1 us, after the decision of cycle 2
 
 
 @dataclass(frozen=True)
@@ -36,7 +36,9 @@ class Params:
     c_dac_unit: float = CU              # F, mean of the four DAC units
     dac_weights: tuple = (1.0, 1.0, 1.0, 1.0)  # each DAC unit over their mean (mean 1)
     cp1: float = 0.0                    # F, at the summing node, int1 extraction
-    gain1_db: float = math.inf          # ota1 DC gain, ota1_ac at the corner
+    gain1_db: float = math.inf          # ota1 DC gain at rest, ota1_ac at the corner
+    gain1_swing: tuple = ()             # ((V differential output, dB), ...): ota1's gain off rest
+    offset1: float = 0.0                # V referred to u: int1's drift a cycle over b1
     vmax1: float = math.inf             # V differential, clip: ota1 output range (0.6 V budgeted)
 
     # INTEGRATOR 2 (int2 schematic)
@@ -72,9 +74,12 @@ class Params:
         for name in ("dac_weights", "cmp_offsets"):
             if isinstance(getattr(self, name), list):
                 object.__setattr__(self, name, tuple(getattr(self, name)))
+        object.__setattr__(self, "gain1_swing", tuple(tuple(point) for point in self.gain1_swing))
         for f in fields(self):
             value = getattr(self, f.name)
             values = value if isinstance(value, tuple) else (value,)
+            if f.name == "gain1_swing":
+                values = [item for point in value for item in point]
             for item in values:
                 if not isinstance(item, numbers.Real) or math.isnan(item):
                     raise ValueError(f"{f.name} = {value!r} is not a number")
@@ -100,6 +105,16 @@ class Params:
                              "their mean capacitance goes in c_dac_unit")
         if not all(math.isfinite(v) for v in self.cmp_offsets):
             raise ValueError(f"cmp_offsets {self.cmp_offsets!r} must be finite")
+        if not math.isfinite(self.offset1):
+            raise ValueError(f"offset1 = {self.offset1!r} must be finite")
+        if self.gain1_swing:
+            outputs = [point[0] for point in self.gain1_swing]
+            if any(len(point) != 2 for point in self.gain1_swing) or len(outputs) < 2:
+                raise ValueError(f"gain1_swing {self.gain1_swing!r} takes two or more (V, dB) pairs")
+            if outputs != sorted(set(outputs)) or not all(math.isfinite(v) for v in outputs):
+                raise ValueError(f"gain1_swing outputs {outputs!r} must rise and be finite")
+            if not all(0 < point[1] < math.inf for point in self.gain1_swing):
+                raise ValueError(f"gain1_swing gains {self.gain1_swing!r} must be positive and finite")
 
 
 IDEAL = Params()
@@ -114,7 +129,8 @@ def dac_from_caps(caps):
 
 # Terms of the noise breakdown: the fields that turn each one on
 TERMS = {
-    "finite_gain": ("gain1_db", "gain2_db", "cp1", "cp2"),
+    "finite_gain": ("gain1_db", "gain1_swing", "gain2_db", "cp1", "cp2"),
+    "offset": ("offset1",),
     "settling": ("t_sample", "t_integrate", "tau1_sample", "tau1_integrate", "tau2_sample",
                  "tau2_integrate"),
     "coefficients": ("cs1", "ci1", "c_dac_unit", "cs2", "ci2", "cq_u", "cq_x1", "cq_x2", "cq_th"),
@@ -155,6 +171,21 @@ def integrator(cs, ci, cp, c_extra, gain_db):
     a = 10 ** (gain_db / 20)
     d = ci + (ci + cp + cs + c_extra) / a
     return (ci + (ci + cp) / a) / d, ci / d
+
+
+def summing_node(points, span=2.0, step=1e-3):
+    """Table of E(v) = integral from 0 to v of dv'/A(v'): ota1's differential input
+    at output v, whose incremental gain A falls off rest (ota1_ac's swing points).
+
+    1/A is linear in v between the points and held at the end points beyond
+    them. Returns (v0, 1/step, E at v0 + k step) over -span .. +span.
+    """
+    grid = np.arange(-span, span + step / 2, step)
+    outputs = [v for v, _ in points]
+    inverse = np.interp(grid, outputs, [10 ** (-db / 20) for _, db in points])
+    table = np.concatenate(([0.0], np.cumsum((inverse[1:] + inverse[:-1]) / 2 * step)))
+    table -= np.interp(0.0, grid, table)
+    return float(grid[0]), 1 / step, table.tolist()
 
 
 def left(t, tau):
@@ -231,10 +262,15 @@ def simulate(params, u, seed=0, reset_cycles=0, use_dwa=True, noise_terms=NOISE_
         y  = u + a1 x1 + a2 x2,  a1 = Cq_x1/Cq_u,  a2 = Cq_x2/Cq_u
         comparator k high when y > th_k (vref/0.9) (Cq_th/Cq_u) + offset_k -+ shift
         v  = (vref/4) sum_i (2 s_i - 1) w_i
-        x1 <- p1 x1 + g1 (Cs1/Ci1 (u + n1)(1 - e1s) - 4 Cdac/Ci1 v), settled to within e1i of its step
+        x1 <- p1 x1 + g1 (Cs1/Ci1 (u + u_os + n1)(1 - e1s) - 4 Cdac/Ci1 v), settled to within e1i of its step
         x2 <- p2 x2 + g2 (Cs2/Ci2 (x1 + n2)(1 - e2s)), settled to within e2i
-    and both states clipped at +-vmax. loop_params (default params) sets the
-    loop; params sets the noise of noise_terms.
+    and both states clipped at +-vmax. With gain1_swing, ota1's gain follows
+    its output: the summing node sits at -E(x1) (summing_node), and the
+    charge balance of integrator() reads
+        Ci x1' + (Ci + Cp + Cs + Cdac) E(x1') = Ci x1 + (Ci + Cp) E(x1) + Ci (b_in u - b_dac v)
+    with E(x1') taken as E(x1) + (x1' - x1)/A(x1), whose error is of the order
+    of the step squared times the change of 1/A along it.
+    loop_params (default params) sets the loop; params sets the noise of noise_terms.
     """
     loop_params = params if loop_params is None else loop_params
     p = loop_params
@@ -260,12 +296,22 @@ def simulate(params, u, seed=0, reset_cycles=0, use_dwa=True, noise_terms=NOISE_
     scale = (p.cq_th / p.cq_u) * (p.vref / loop.VREF)
     after_low = [t * scale + off + p.decision_shift for t, off in zip(loop.THRESHOLDS, p.cmp_offsets)]
     after_high = [t * scale + off - p.decision_shift for t, off in zip(loop.THRESHOLDS, p.cmp_offsets)]
+    t0, t1, t2, t3 = zip(after_low, after_high)
     level = [p.vref / dwa.UNITS * sum((2 * (s >> i & 1) - 1) * w for i, w in enumerate(p.dac_weights))
              for s in range(1 << dwa.UNITS)]
     vmax1, vmax2 = p.vmax1, p.vmax2
 
+    swing = bool(p.gain1_swing)
+    if swing:
+        e_start, e_scale, e_table = summing_node(p.gain1_swing)
+        e_last = len(e_table) - 2
+        e_slope = [(e_table[k + 1] - e_table[k]) * e_scale for k in range(e_last + 1)]
+        c_i = p.ci1
+        c_held = p.ci1 + p.cp1
+        c_total = p.ci1 + p.cp1 + p.cs1 + dwa.UNITS * p.c_dac_unit
+
     at_u, at_x1 = noise(params, length, seed, noise_terms)
-    into1 = ((u + at_u) * keep1).tolist()
+    into1 = ((u + at_u + p.offset1) * keep1).tolist()
     n2 = at_x1.tolist()
     us = u.tolist()
 
@@ -301,17 +347,22 @@ def simulate(params, u, seed=0, reset_cycles=0, use_dwa=True, noise_terms=NOISE_
 
         # quantizer, each comparator leaning toward its last decision
         y = us[n] + a1 * x1 + a2 * x2
-        last = word
-        word = 0
-        for k in range(4):
-            if y > (after_high[k] if last >> k & 1 else after_low[k]):
-                word |= 1 << k
+        word = ((y > t0[word & 1]) | (y > t1[word >> 1 & 1]) << 1
+                | (y > t2[word >> 2 & 1]) << 2 | (y > t3[word >> 3]) << 3)
         code = ones[word]
         s = mid if in_reset else rotated[ptr if use_dwa else 0][code]
         codes[n], sels[n], x1s[n], x2s[n] = code, s, x1, x2
 
         # phase 2: both integrators take their charge
-        target1 = leak1 * x1 + gain1 * (b_in * into1[n] - b_dac * level[s])
+        if swing:
+            at = (x1 - e_start) * e_scale
+            k = min(max(int(at), 0), e_last)
+            inverse = e_slope[k]
+            e1_now = e_table[k] + (x1 - e_start - k / e_scale) * inverse
+            rhs = c_i * x1 + c_held * e1_now + c_i * (b_in * into1[n] - b_dac * level[s])
+            target1 = (rhs - c_total * (e1_now - inverse * x1)) / (c_i + c_total * inverse)
+        else:
+            target1 = leak1 * x1 + gain1 * (b_in * into1[n] - b_dac * level[s])
         target2 = leak2 * x2 + gain2 * (b2 * ((x1 + n2[n]) * keep2))
         x1 = target1 - e1 * (target1 - x1)
         x2 = target2 - e2 * (target2 - x2)
@@ -397,11 +448,55 @@ def measure_sine(params, seed=0, length=RECORD, use_dwa=True):
                    ideal.noise_vrms * 1e6, terms, shares, injected)
 
 
+@dataclass(frozen=True)
+class Measured:
+    sndr_db: float              # at -3.5 dBFS
+    sfdr_dbc: float             # at -6 dBFS
+    tone_dbfs: float            # of the -3.5 dBFS run
+    noise_uvrms: float          # in band, the -3.5 dBFS run
+    terms_uvrms: dict           # in band, referred to u: each noise sequence, and the DAC's error
+
+
+def dac_error(params, run):
+    """The DAC's level less the ideal level of each cycle's code (V, referred to u):
+    the unit mismatch that DWA shapes."""
+    level = np.array([params.vref / dwa.UNITS * sum((2 * (s >> i & 1) - 1) * w
+                                                   for i, w in enumerate(params.dac_weights))
+                      for s in range(1 << dwa.UNITS)])
+    return level[run.sel] - (run.codes - 2) * params.vref / 2
+
+
+def measure(params, seed=0, length=RECORD, sfdr_length=RECORD, use_dwa=True):
+    """The sign-off figures of one mismatch draw and noise seed: SNDR at
+    -3.5 dBFS and SFDR at -6 dBFS, every term on, and the in-band size of each
+    noise sequence and of the DAC's error, each measured alone beside the same
+    sine as the run (no loop run a term).
+
+    ota1's flicker is 1/f from FLICKER_EDGE: its part under the DC lobe is
+    added from its known density (spectrum.measure).
+    """
+    flicker_v2 = params.flicker_vrms ** 2
+    u, tone_hz = coherent_sine(SNDR_DBFS, length)
+    run = simulate(params, u, seed, use_dwa=use_dwa)
+    full = spectrum.measure_codes(run.codes[LEAD:], tone_hz, flicker_v2=flicker_v2)
+    u6, tone6_hz = coherent_sine(SFDR_DBFS, sfdr_length)
+    spurs = spectrum.measure_codes(simulate(params, u6, seed, use_dwa=use_dwa).codes[LEAD:], tone6_hz,
+                                   flicker_v2=flicker_v2)
+    terms = {}
+    for term in NOISE_TERMS:
+        at_u, at_x1 = noise(params, u.size, seed, (term,))
+        referred = at_u + np.append(np.diff(at_x1), 0.0) * params.ci1 / params.cs1
+        known = flicker_v2 if term == "ota1_flicker" else 0.0
+        terms[term] = spectrum.measure(u[LEAD:] + referred[LEAD:], tone_hz, flicker_v2=known).noise_vrms * 1e6
+    terms["dac"] = spectrum.measure(u[LEAD:] - dac_error(params, run)[LEAD:], tone_hz).noise_vrms * 1e6
+    return Measured(full.sndr_db, spurs.sfdr_dbc, full.tone_dbfs, full.noise_vrms * 1e6, terms)
+
+
 def dc_mean(params, dcin_fraction, first_cycle, cycles, seed=0, reset_cycles=DC_RESET_CYCLES):
     """Mean DOUT over cycles first_cycle .. first_cycle + cycles - 1 at u = dcin_fraction x 0.9 V.
 
     Cycles are counted from the clock's start, as the dc bench counts them
-    (window 24 .. 143, RST_N released in cycle 7); DOUT in cycle n is the
+    (window 19 .. 138, RST_N released in cycle 2); DOUT in cycle n is the
     decision of cycle n - 1.
     """
     if not math.isfinite(dcin_fraction):

@@ -201,6 +201,63 @@ def caps(header, netlist, workdir):
     return r
 
 
+# ---------------------------------------------------------------- switches
+
+SWITCH_DECK = """* model: on-resistance of the sampling switches, copied from the cells
+.include {header}
+vdd vdd 0 {{vdd}}
+{lines}
+.control
+{runs}
+quit
+.endc
+.end
+"""
+# channel nets of the input transmission gate and of the top-plate switch to VCM
+SAMPLING = ({"inp", "bp"}, {"tp", "vcm"})
+LEVELS = {"p1": "vdd", "p1d": "vdd", "p1b": "0", "p1db": "0"}
+
+
+def mos(lines):
+    """MOS instances of a body: [(line fields, drain, gate, source, body)]."""
+    out = []
+    for line in lines:
+        f = line.split()
+        if f[0][0] in "xXmM" and len(f) > 5 and re.search(r"(?i)[np]fet", f[5]):
+            out.append(f)
+    return out
+
+
+def switches(header, netlist, workdir):
+    """Ron of int1's and int2's input gate (worst of 0.45, 0.9, 1.35 V) and top-plate switch (at VCM)."""
+    text = Path(netlist).read_text()
+    lines, runs, names = [], [], []
+    for cell in ("int1", "int2"):
+        _, body = subckt(text, cell)
+        for g, nets in enumerate(SAMPLING):
+            found = [f for f in mos(body) if {f[1].lower(), f[3].lower()} == nets]
+            if not found or any(f[2].lower() not in LEVELS for f in found):
+                raise SimError(f"{cell}: no switch between {sorted(nets)} on phase 1")
+            node = f"{cell}_{g}"
+            for k, f in enumerate(found):
+                well = "vdd" if "pfet" in f[5].lower() else "0"
+                lines.append(" ".join([f"x{node}_{k}", f"d{node}", LEVELS[f[2].lower()], f"s{node}", well, *f[5:]]))
+            lines += [f"vs{node} s{node} 0 0.9", f"vd{node} d{node} s{node} 1m"]
+            for level in ((0.45, 0.9, 1.35) if g == 0 else (0.9,)):
+                runs += [f"alter vs{node} dc = {level}", "op", f"let ron = 1m / abs(i(vd{node}))", "print ron"]
+                names.append(node)
+    log = ngspice(SWITCH_DECK.format(header=header, lines="\n".join(lines), runs="\n".join(runs)),
+                  "switches", workdir)
+    ron = values(log, "ron")
+    if len(ron) != len(names) or not all(0 < r < 1e6 for r in ron):
+        raise SimError(f"switches: {len(ron)} on-resistances read, not {len(names)}")
+    worst = {}
+    for name, r in zip(names, ron):
+        worst[name] = max(worst.get(name, 0.0), r)
+    return {"int1_input": worst["int1_0"], "int1_top": worst["int1_1"],
+            "int2_input": worst["int2_0"], "int2_top": worst["int2_1"]}
+
+
 # ---------------------------------------------------------------- ota
 
 def expose_ctlc(text, cell):
@@ -216,6 +273,9 @@ def expose_ctlc(text, cell):
 OTA_DECK = """* model: {cell} in its integration-phase network, CMFB opened at ctlc
 .include {header}
 .include {netlist}
+* one gmin step: the same operating points (ocm_v, gains) in a third less time
+* than the default's dynamic stepping, which each .op here fell back to
+.option gminsteps=1
 vdd vdd 0 {{vdd}}
 vcm vcm 0 {vcm}
 iib 0 ibias {ibias}
@@ -234,13 +294,16 @@ ectl ctlc 0 vol='0.7 + 100*((v(outp) + v(outn))/2 - {vcm})'
 vi ia ib dc 0 ac 1
 vic ib 0 {vcm}
 * per side: Cin (sampling and DAC units with the island's wiring) into the summing
-* node, Cf in feedback, CL on the output; 1e12 ohm closes the loop at DC
+* node, Cf in feedback, CL on the output; 1e12 ohm closes the loop at DC, through
+* sources that hold the output off rest by their difference (swing points)
 cinp ia sn {cin}
 cinn ib sp {cin}
 cfp sn outp {cf}
 cfn sp outn {cf}
-rfp sn outp 1e12
-rfn sp outn 1e12
+rfp sn fbp 1e12
+rfn sp fbn 1e12
+vofp fbp outp 0
+vofn fbn outn 0
 clp outp 0 {cl}
 cln outn 0 {cl}
 xo vdd 0 sp sn outp outn vcm {ib} p1 p1b p2 p2b ctlc {cell}
@@ -254,6 +317,7 @@ let vs = v(sn, sp)
 let vin = v(ia, ib)
 wrdata {cell}_ac.dat vo vs vin
 {noise}
+{swing}
 quit
 .endc
 .end
@@ -264,6 +328,29 @@ setplot noise1
 let so = onoise_spectrum
 wrdata {name}_sum.dat so
 """
+
+
+# gain at 10 Hz with the output held at vo differential (ota1_ac's swing
+# points); the output's limits from a hold beyond reach
+SWING = """foreach vo {points}
+  let half = $vo / 2
+  alter vofp dc = -half
+  alter vofn dc = half
+  op
+  let swing_vo = v(outp) - v(outn)
+  print swing_vo
+  ac lin 1 10 10
+  let swing_db = db(v(outp, outn) / v(sn, sp))
+  print swing_db
+end
+"""
+SWING_POINTS = (-0.6, -0.3, 0.3, 0.6)
+BEYOND = 1.8            # V differential, past any output the OTA reaches
+
+
+def values(log, key):
+    """Every number printed as 'key = number' in a log, in order."""
+    return [float(v) for v in re.findall(rf"(?m)^\s*{re.escape(key)}\s*=\s*([-+0-9.eE]+)\s*$", log)]
 
 
 def read_xy(path):
@@ -302,15 +389,20 @@ def integrate(xs, ys2, lo, hi):
     return s
 
 
-def ota(header, netlist, workdir, cell, cin, cf, cl, noise):
-    """DC gain, closed-loop bandwidth and (ota1) noise of an OTA in its network."""
+def ota(header, netlist, workdir, cell, cin, cf, cl, noise, swing, limits=False):
+    """DC gain, closed-loop bandwidth and (ota1) noise of an OTA in its network;
+    with swing, the gain at SWING_POINTS of differential output; with limits,
+    the largest output each way (vmax, the smaller)."""
     text = expose_ctlc(Path(netlist).read_text(), cell)
     local = Path(workdir) / f"{cell}_cells.spice"
     local.write_text(text)
     ib = "ib1" if cell == "ota1" else "ib2"
     deck = OTA_DECK.format(cell=cell, header=header, netlist=local.name, vcm=VCM,
                            ibias=IBIAS, cin=cin, cf=cf, cl=cl, ib=ib,
-                           noise=NOISE.format(name=cell) if noise else "")
+                           noise=NOISE.format(name=cell) if noise else "",
+                           swing=SWING.format(points=" ".join(f"{v:g}" for v in
+                                                              (*(SWING_POINTS if swing else ()),
+                                                               *((-BEYOND, BEYOND) if limits else ())))))
     log = ngspice(deck, cell, workdir)
     ocm = value(log, "ocm_v")
     if abs(ocm - VCM) > 0.025:
@@ -334,6 +426,20 @@ def ota(header, netlist, workdir, cell, cin, cf, cl, noise):
              / vi[min(range(len(f)), key=lambda i: abs(f[i] - 1e3))])
     r = {"a0_db": 20 * math.log10(abs(a[0])), "beta": beta, "cg": cg,
          "fc_hz": fc, "tau_s": 1 / (2 * math.pi * fc), "h0_db": 20 * math.log10(h0)}
+    outputs, gains = values(log, "swing_vo"), values(log, "swing_db")
+    held = [*(SWING_POINTS if swing else ()), *((-BEYOND, BEYOND) if limits else ())]
+    if len(outputs) != len(held) or len(gains) != len(held):
+        raise SimError(f"{cell}: {len(outputs)} held outputs read, not {len(held)}")
+    if limits:
+        if not outputs[-2] < 0 < outputs[-1]:
+            raise SimError(f"{cell}: output limits {outputs[-2:]} V")
+        r["vmax"] = min(-outputs[-2], outputs[-1])
+    if swing:
+        for want, got in zip(SWING_POINTS, outputs):
+            if abs(got - want) > 0.01 * abs(want):
+                raise SimError(f"{cell}: output {got:.3f} V where {want} V was held")
+        points = [*zip(outputs, gains), (0.0, r["a0_db"])]
+        r["swing"] = sorted(points)
     if noise:
         # The charge that phase 2 moves onto Ci1 leaves the top-plate island, whose
         # bottom plates sit on fixed levels: Q = Cin v(summing node). So the noise
@@ -404,21 +510,105 @@ def comparators(header, netlist, workdir):
     return {"trips": trips}
 
 
+# ---------------------------------------------------------------- int1's offset
+
+DRIFT_BENCH = Path(__file__).resolve().parents[1] / "benches" / "drift.sp"
+DRIFT_CONTROL = """.control
+run
+let dx1 = v(x1p) - v(x1n)
+let t2 = tf + 4 * per - 10n
+let t4 = tf + 6 * per - 10n
+meas tran x2 find dx1 at=$&t2
+meas tran x4 find dx1 at=$&t4
+let drift_v = (x4 - x2) / 2
+print drift_v
+quit
+.endc
+.end
+"""
+
+
+def offset(header, netlist, workdir):
+    """x1's drift a cycle on the drawn int1 at u = 0, code 2: the drift bench
+    (benches/drift.sp) cut to the samples after its integrations 2 and 4."""
+    bench = DRIFT_BENCH.read_text()
+    body = bench[bench.index("\n") + 1:bench.index(".control")]
+    body, count = re.subn(r"(?m)^\.param tstop=.*$", ".param tstop={tf+6*per+5n}", body)
+    if count != 1 or not re.search(r"(?m)^\.param case=2\s*$", body):
+        raise SimError(f"{DRIFT_BENCH.name}: no tstop or case 2 to run")
+    deck = "* model: int1 drift at u = 0\n" + header_line(header, netlist) + body + DRIFT_CONTROL
+    log = ngspice(deck, "drift", workdir)
+    return {"drift_v": value(log, "drift_v")}
+
+
 # ---------------------------------------------------------------- all
 
-def simulate(workdir=None):
-    """All block parameters at the corner and seed of the environment."""
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
+def simulate(workdir=None, header=None, netlist=None, limits=False, drift=False):
+    """All block parameters at the corner and seed of the environment; with
+    limits, the OTAs' output limits too (overload); with drift, int1's input
+    offset (offset_v)."""
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SimError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run as a sign-off bench)")
     workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or ".")
     workdir.mkdir(parents=True, exist_ok=True)
     c = caps(header, netlist, workdir)
     cin1 = c["cs1"] + sum(c["dac"]) + c["ctp"]
-    o1 = ota(header, netlist, workdir, "ota1", cin1, c["ci1"], CQ_LOAD_X1, True)
-    o2 = ota(header, netlist, workdir, "ota2", c["cs2"], c["ci2"], CQ_LOAD_X2, False)
+    o1 = ota(header, netlist, workdir, "ota1", cin1, c["ci1"], CQ_LOAD_X1, True, True, limits)
+    o2 = ota(header, netlist, workdir, "ota2", c["cs2"], c["ci2"], CQ_LOAD_X2, False, False, limits)
     k = comparators(header, netlist, workdir)
-    return {"caps": c, "ota1": o1, "ota2": o2, "cmp": k,
+    sw = switches(header, netlist, workdir)
+    extra = {}
+    if drift:
+        # x1 moves b1 = Cs1/Ci1 of the input each cycle
+        extra["offset_v"] = offset(header, netlist, workdir)["drift_v"] * c["ci1"] / c["cs1"]
+    return {"caps": c, "ota1": o1, "ota2": o2, "cmp": k, "switches": sw, **extra,
             "temp_c": float(os.environ.get("SIGNOFF_TEMP", "nan")),
             "vdd": float(os.environ.get("SIGNOFF_VDD", "nan"))}
+
+
+# ---------------------------------------------------------------- the model's parameters
+
+T_SAMPLE = 190e-9       # s, phase 1 (clkgen)
+T_INTEGRATE = 175e-9    # s, phase 2 after the DAC charge arrives at 15 ns (phi2dac)
+
+
+def model_params(blocks):
+    """modulator.Params from the block simulations of simulate()."""
+    from . import loop, modulator
+
+    c, o1, o2 = blocks["caps"], blocks["ota1"], blocks["ota2"]
+    if not math.isfinite(blocks["temp_c"]):
+        raise SimError("no temperature (SIGNOFF_TEMP)")
+    unit, weights = modulator.dac_from_caps(c["dac"])
+
+    # summing networks: mean weights for the loop; each comparator's own
+    # weights and trip point folded into its threshold, referred to y
+    q = c["qsum"]
+    mean = {key: sum(w[key] for w in q) / len(q) for key in ("u", "x1", "x2", "t")}
+    offsets = []
+    for th, w, trip in zip(loop.THRESHOLDS, q, blocks["cmp"]["trips"]):
+        offsets.append(th * (w["t"] / w["u"] - mean["t"] / mean["u"]) + trip * w["top"] / w["u"])
+
+    # ota1's noise at the summing node, referred to the input by Cin/Cs1 (about 2)
+    cin1 = c["cs1"] + sum(c["dac"]) + c["ctp"]
+    referred = cin1 / c["cs1"]
+    sw = blocks["switches"]
+    return modulator.Params(
+        cs1=c["cs1"], ci1=c["ci1"], c_dac_unit=unit, dac_weights=weights,
+        cp1=o1["cg"] + c["ctp"], gain1_db=o1["a0_db"], gain1_swing=tuple(map(tuple, o1["swing"])),
+        vmax1=o1.get("vmax", math.inf),
+        cs2=c["cs2"], ci2=c["ci2"], cp2=o2["cg"], gain2_db=o2["a0_db"], vmax2=o2.get("vmax", math.inf),
+        t_sample=T_SAMPLE, t_integrate=T_INTEGRATE,
+        tau1_sample=(sw["int1_input"] + sw["int1_top"]) * c["cs1"],
+        tau1_integrate=o1["tau_s"],
+        tau2_sample=(sw["int2_input"] + sw["int2_top"]) * c["cs2"],
+        tau2_integrate=o2["tau_s"],
+        cq_u=mean["u"], cq_x1=mean["x1"], cq_x2=mean["x2"], cq_th=mean["t"],
+        cmp_offsets=tuple(offsets),
+        temperature_k=blocks["temp_c"] + 273.15,
+        ota_thermal_vrms=math.sqrt(o1["thermal_var"] / modulator.OSR) * referred,
+        flicker_vrms=math.sqrt(o1["flicker_inband_v2"]) * referred,
+        offset1=blocks.get("offset_v", 0.0),
+    )

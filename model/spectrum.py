@@ -87,7 +87,15 @@ def power_per_bin(record):
     return 2 * np.abs(np.fft.rfft(record * w)) ** 2 / (len(record) * np.sum(w * w))
 
 
-def measure(record, tone_hz, fs=FS, band=BAND):
+def flicker_below(flicker_v2, edge_hz, upper_hz, band=BAND):
+    """Power of 1/f noise between edge_hz and upper_hz, from its in-band power
+    flicker_v2 over edge_hz .. band: v2 ln(upper/edge) / ln(band/edge)."""
+    if flicker_v2 == 0 or upper_hz <= edge_hz:
+        return 0.0
+    return flicker_v2 * math.log(min(upper_hz, band) / edge_hz) / math.log(band / edge_hz)
+
+
+def measure(record, tone_hz, fs=FS, band=BAND, flicker_v2=0.0, flicker_edge=10.0):
     """SNDR, SFDR and tone level of a record of levels (volts differential).
 
     Bins 1 .. kb = floor(band N / fs) are the band. The tone on bin k is the
@@ -103,6 +111,13 @@ def measure(record, tone_hz, fs=FS, band=BAND):
     with r = 1.155 (SPUR_SCALE) the ratio of a whole lobe to its middle three
     bins, so that a spur on a bin reads its whole power; one between bins
     reads up to 0.25 dB low.
+
+    A record that carries 1/f noise of known in-band power flicker_v2 (from
+    flicker_edge to band, density v2 / (f ln(band/edge))) has most of it under
+    the DC lobe, below (LOBE + 1/2) fs/N: that part is added from the known
+    density (flicker_below), and the DC lobe's fill takes the mean of its
+    neighbours less their expected share of the 1/f noise, v2 / (b ln(band/edge))
+    on bin b.
 
     The record is taken as it is, never trimmed: its length N >= 4096 must
     hold a whole number k of the tone's cycles, k prime to N (odd for a power
@@ -127,6 +142,10 @@ def measure(record, tone_hz, fs=FS, band=BAND):
         raise ValueError(f"tone_hz = {tone_hz!r} must be a frequency >= 0")
     if band >= fs / 2:
         raise ValueError(f"band {band} Hz is not below fs/2 = {fs / 2} Hz")
+    if not (math.isfinite(flicker_v2) and flicker_v2 >= 0):
+        raise ValueError(f"flicker_v2 = {flicker_v2!r} must be a power >= 0")
+    if not (math.isfinite(flicker_edge) and 0 < flicker_edge < band):
+        raise ValueError(f"flicker_edge = {flicker_edge!r} must lie between 0 and the band's edge")
 
     cycles = tone_hz * n / fs
     k = round(cycles)
@@ -151,13 +170,17 @@ def measure(record, tone_hz, fs=FS, band=BAND):
         raise ValueError(f"no tone on bin {k}")
 
     noise = float(np.sum(power[counted]))
-    for lobe, neighbours in ((range(1, LOBE + 1), range(LOBE + 1, 2 * LOBE + 2)),
-                             (range(k - LOBE, k + LOBE + 1),
-                              [*range(k - 2 * LOBE - 1, k - LOBE), *range(k + LOBE + 1, k + 2 * LOBE + 2)])):
+    per_bin_flicker = flicker_v2 / math.log(band / flicker_edge)
+    for lobe, neighbours, less in ((range(1, LOBE + 1), range(LOBE + 1, 2 * LOBE + 2), per_bin_flicker),
+                                   (range(k - LOBE, k + LOBE + 1),
+                                    [*range(k - 2 * LOBE - 1, k - LOBE), *range(k + LOBE + 1, k + 2 * LOBE + 2)],
+                                    0.0)):
         beside = [b for b in neighbours if counted[b]]
         if not beside:
             raise ValueError(f"no counted bins beside the lobe at bins {lobe[0]}..{lobe[-1]}")
-        noise += len(lobe) * float(np.mean(power[beside]))
+        fill = float(np.mean(power[beside])) - less * float(np.mean([1 / b for b in beside]))
+        noise += len(lobe) * max(fill, 0.0)
+    noise += flicker_below(flicker_v2, flicker_edge, (LOBE + 0.5) * fs / n, band)
     if noise == 0:
         raise ValueError("no noise in band: the SNDR is unbounded")
 
@@ -179,6 +202,6 @@ def measure(record, tone_hz, fs=FS, band=BAND):
     )
 
 
-def measure_codes(codes, tone_hz, fs=FS, band=BAND):
+def measure_codes(codes, tone_hz, fs=FS, band=BAND, flicker_v2=0.0, flicker_edge=10.0):
     """measure() of the levels of a code sequence."""
-    return measure(levels(codes), tone_hz, fs, band)
+    return measure(levels(codes), tone_hz, fs, band, flicker_v2, flicker_edge)

@@ -71,10 +71,10 @@ def test_reset_releases_as_the_logic_does():
 
 def test_dc_mean_over_the_dc_window():
     for dcin in (-0.7, 0.0, 0.7):
-        mean = modulator.dc_mean(IDEAL, dcin, 24, 120)
+        mean = modulator.dc_mean(IDEAL, dcin, 19, 120)
         assert abs(mean - (2 + 2 * dcin)) <= 2 / 120
     with pytest.raises(ValueError, match="before the logic leaves reset"):
-        modulator.dc_mean(IDEAL, 0.7, 9, 120)
+        modulator.dc_mean(IDEAL, 0.7, 4, 120)
 
 
 # ONE STEP WITH KNOWN ANSWERS
@@ -256,3 +256,68 @@ def test_bad_input_fails():
         modulator.simulate(IDEAL, [0.0, math.nan])
     with pytest.raises(ValueError):
         modulator.dc_mean(IDEAL, math.inf, 24, 120)
+
+
+# GAIN THAT FALLS WITH THE SWING, OFFSET, DAC ERROR
+
+def test_flat_swing_table_gives_the_constant_gain():
+    u, _ = modulator.coherent_sine(-3.5, length=4096)
+    flat = replace(IDEAL, gain1_db=50.0, gain1_swing=((-0.6, 50.0), (0.0, 50.0), (0.6, 50.0)))
+    constant = replace(IDEAL, gain1_db=50.0)
+    assert np.allclose(modulator.simulate(flat, u).x1, modulator.simulate(constant, u).x1, atol=1e-12)
+
+
+def test_summing_node_integrates_the_inverse_gain():
+    # 1/A from 1e-4 at rest to 3e-4 at +-0.6 V: E(0.6) = 0.6 (1e-4 + 3e-4)/2 = 1.2e-4 V
+    start, scale, table = modulator.summing_node(((-0.6, 70.457), (0.0, 80.0), (0.6, 70.457)))
+    at = round((0.6 - start) * scale)
+    assert table[at] == pytest.approx(1.2e-4, rel=1e-3)
+    assert table[round((-0.6 - start) * scale)] == pytest.approx(-1.2e-4, rel=1e-3)
+    # held beyond the last point: 1.2e-4 + 0.4 x 3e-4 at 1.0 V
+    assert table[round((1.0 - start) * scale)] == pytest.approx(2.4e-4, rel=1e-3)
+
+
+def test_gain_falling_with_swing_costs_distortion():
+    u, tone = modulator.coherent_sine(-3.5, 2 ** 16)
+    falling = replace(IDEAL, gain1_db=60.0, gain1_swing=((-0.3, 30.0), (0.0, 60.0), (0.3, 30.0)))
+    flat = replace(IDEAL, gain1_db=60.0)
+    sndr = {name: spectrum.measure_codes(modulator.simulate(p, u).codes[modulator.LEAD:], tone).sndr_db
+            for name, p in (("falling", falling), ("flat", flat))}
+    assert sndr["flat"] - sndr["falling"] > 3
+
+
+def test_offset_moves_the_mean_code():
+    # 9 mV at the input is 1 % of full scale: the mean code moves by 0.02
+    shifted = replace(IDEAL, offset1=0.009)
+    base = modulator.dc_mean(IDEAL, 0.3, 19, 1200)
+    assert modulator.dc_mean(shifted, 0.3, 19, 1200) - base == pytest.approx(0.02, abs=2 / 1200)
+
+
+def test_dac_error_of_a_small_unit():
+    unit, weights = modulator.dac_from_caps([0.75 * modulator.CU] + [modulator.CU] * 3)
+    params = replace(IDEAL, c_dac_unit=unit, dac_weights=weights)
+    run = modulator.simulate(params, [0.0] * 8)
+    error = modulator.dac_error(params, run)
+    # code 2 selects units 0 and 1 first: (0.8 + 1.0667 - 1.0667 - 1.0667) x 0.225 V
+    assert run.codes[0] == 2 and run.sel[0] == 0b0011
+    assert error[0] == pytest.approx(0.225 * (weights[0] + weights[1] - weights[2] - weights[3]))
+    assert modulator.dac_error(IDEAL, run) == pytest.approx(np.zeros(8))
+
+
+def test_measure_prints_terms_and_fails_on_a_small_unit():
+    params = replace(IDEAL, temperature_k=300.0, ota_thermal_vrms=15e-6, flicker_vrms=10e-6)
+    good = modulator.measure(params, seed=3, length=2 ** 16)
+    assert good.terms_uvrms["ota_thermal"] == pytest.approx(15, rel=0.15)
+    assert good.terms_uvrms["ota1_flicker"] == pytest.approx(10, rel=0.15)
+    assert good.terms_uvrms["dac"] < 1e-6
+    unit, weights = modulator.dac_from_caps([0.75 * modulator.CU] + [modulator.CU] * 3)
+    small = modulator.measure(replace(params, c_dac_unit=unit, dac_weights=weights), seed=3, length=2 ** 16)
+    assert good.sndr_db - small.sndr_db > 6
+    assert small.terms_uvrms["dac"] > 50
+
+
+@pytest.mark.parametrize("swing", [((0.0, 60.0),), ((0.3, 60.0), (0.0, 60.0)), ((0.0, 60.0), (0.3, -1.0)),
+                                   ((0.0, 60.0), (0.3, math.inf)), ((0.0, 60.0, 1.0), (0.3, 60.0))])
+def test_bad_swing_table_fails(swing):
+    with pytest.raises(ValueError):
+        replace(IDEAL, gain1_swing=swing)

@@ -1,8 +1,10 @@
 """SNDR and spur code (model/spectrum.py) on signals with known answers."""
 
 import importlib.util
+import json
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import loop, spectrum  # noqa: E402
+from model import bench as BENCH, loop, modulator, spectrum  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 FS, BAND = spectrum.FS, spectrum.BAND
@@ -213,3 +215,51 @@ def test_bad_tone_fails(cycles, message):
     record = sine(0.45, cycles, 2 ** 14)
     with pytest.raises(ValueError, match=message):
         spectrum.measure(record, cycles * FS / 2 ** 14 if cycles else 0.0)
+
+
+# KNOWN NOISE (tests/cases/noise_cases.json)
+
+NOISE_CASES = json.loads((CASES / "noise_cases.json").read_text())
+
+
+@pytest.mark.parametrize("length", NOISE_CASES["flicker"]["lengths"])
+def test_flicker_of_known_level_reads_within_tolerance(length):
+    case = NOISE_CASES["flicker"]
+    u, tone = modulator.coherent_sine(-3.5, length, lead=0)
+    read, lost = [], []
+    for seed in case["seeds"]:
+        record = u + modulator.flicker(case["vrms"], length, seed)
+        read.append(spectrum.measure(record, tone, flicker_v2=case["vrms"] ** 2,
+                                     flicker_edge=case["edge_hz"]).noise_vrms)
+        lost.append(spectrum.measure(record, tone).noise_vrms)
+    assert math.sqrt(np.mean(np.square(read))) == pytest.approx(case["vrms"], rel=case["tolerance"])
+    # without its known density, the part under the DC lobe is lost: 21 % of
+    # the rms at 2^16 samples, 5 % at 2^18
+    assert math.sqrt(np.mean(np.square(lost))) < 0.97 * case["vrms"]
+
+
+def test_flicker_below_the_lobe_follows_its_density():
+    # 1/f: equal power a decade; 10 Hz .. 20 kHz is 3.3 decades
+    assert spectrum.flicker_below(1.0, 10.0, 100.0) == pytest.approx(1 / math.log10(2000))
+    assert spectrum.flicker_below(1.0, 10.0, 5.0) == 0.0
+    assert spectrum.flicker_below(0.0, 10.0, 100.0) == 0.0
+
+
+@pytest.mark.parametrize("flicker_v2, edge", [(-1e-10, 10.0), (math.nan, 10.0), (1e-10, 0.0), (1e-10, 3e4)])
+def test_bad_flicker_fails(flicker_v2, edge):
+    record = sine(0.45, 41, 2 ** 14)
+    with pytest.raises(ValueError, match="flicker"):
+        spectrum.measure(record, TONE, flicker_v2=flicker_v2, flicker_edge=edge)
+
+
+def test_sndr_seed_scatter_of_the_model():
+    case = NOISE_CASES["sndr_scatter"]
+    params = replace(modulator.IDEAL, **case["params"])
+    u, tone = modulator.coherent_sine(-3.5, BENCH.SNDR_LENGTH)
+    sndr = []
+    for seed in range(case["seeds"]):
+        run = modulator.simulate(params, u, seed)
+        sndr.append(spectrum.measure_codes(run.codes[modulator.LEAD:], tone,
+                                           flicker_v2=params.flicker_vrms ** 2).sndr_db)
+    assert np.std(sndr) <= case["max_sd_db"]
+    assert 78 < np.mean(sndr) < 86
