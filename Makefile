@@ -67,7 +67,9 @@ crossings: rtl layout
 	signoff sim benches/crossings.toml ota1_ac ota2_ac settle drift quant clkgen cosim --out $(BUILD)/crossings -j 2
 
 overload: rtl extracted
-	signoff sim $(CONFIG) overload_model --out $(BUILD)/overload/model -j 2
+	for c in tt ss_cold ss_hot ff_hot; do \
+	  signoff sim $(CONFIG) overload_model --corner $$c --samples 20 --out $(BUILD)/overload/model_$$c -j 2; \
+	done
 	signoff sim $(CONFIG) overload --corner tt --samples 0 --at dcin=1.0 --out $(BUILD)/overload/pos -j 1
 	signoff sim $(CONFIG) overload --corner tt --samples 0 --at dcin=-1.0 --out $(BUILD)/overload/neg -j 1
 

@@ -3,7 +3,7 @@
 Every figure comes from ngspice runs of the project's own cells at the corner
 and mismatch seed that sign-off hands over (SIGNOFF_HEADER: the kit's models,
 temperature, seed; SIGNOFF_NETLIST: the cells, int1 and ota1 extracted from
-the drawn layout). Nothing is cached or shared between runs. Three decks:
+the drawn layout). Nothing is cached or shared between runs. The decks:
 
 caps   every cap_mim_m3_1 of int1, int2 and four qsum networks as ngspice
        evaluates it at the seed (the kit draws each unit's mismatch), plus the
@@ -13,7 +13,14 @@ caps   every cap_mim_m3_1 of int1, int2 and four qsum networks as ngspice
 ota    ota1 (extracted) and ota2 in their integration-phase networks: the
        common-mode loop opened at its sense node ctlc and set by a DC search so
        that the outputs sit at VCM; then open-loop gain at 10 Hz, the closed
-       loop's -3 dB bandwidth, and .noise of ota1 referred to the input plate.
+       loop's -3 dB bandwidth, and .noise of ota1 referred to the input plate;
+       ota1's gain with its output held at +-0.3 and +-0.6 V (ota1_ac's swing
+       points) and, for overload, both OTAs' output limits.
+switches  on-resistance of the input gates and top-plate switches of int1
+       and int2, the devices copied from the cells, for the sampling phase's
+       time constant.
+drift  for agreement: the drift bench on the drawn int1 cut to four cycles
+       at u = 0, code 2, whose drift a cycle over b1 is the input offset.
 cmp    the four comparators, each found by a 7-step successive approximation
        (0.25 mV at the comparator's input), with time points every 0.2 ns over
        each decision (doc/failures.md: latches settled by the time step).
@@ -219,7 +226,7 @@ LEVELS = {"p1": "vdd", "p1d": "vdd", "p1b": "0", "p1db": "0"}
 
 
 def mos(lines):
-    """MOS instances of a body: [(line fields, drain, gate, source, body)]."""
+    """The MOS instances of a body, each as its line's fields (name, d, g, s, b, model, ...)."""
     out = []
     for line in lines:
         f = line.split()
@@ -259,6 +266,42 @@ def switches(header, netlist, workdir):
 
 
 # ---------------------------------------------------------------- ota
+
+SCHEMATIC_INT1 = Path(__file__).resolve().parents[1] / "ip" / "int1.spice"
+
+
+def ota1_from_int1(netlist_text):
+    """ota1 as drawn, carved from the extracted int1, for a netlist that holds
+    ota1 only inside int1 (the dc bench's): the devices and resistors on ota1's
+    own nets (Magic names them xota_*), and the wiring capacitance from those
+    nets, to int1's nets taken to ground."""
+    m = re.search(r"(?im)^(xota)\s+(.*?)\s+ota1\s*$", SCHEMATIC_INT1.read_text())
+    if not m:
+        raise SimError("ip/int1.spice: no instance of ota1")
+    prefix = m.group(1).lower() + "_"
+    ota_ports, _ = subckt(Path(SCHEMATIC_INT1.parent / "ota1.spice").read_text(), "ota1")
+    outer = dict(zip(m.group(2).lower().split(), ota_ports))
+    _, body = subckt(netlist_text, "int1")
+    lines = []
+    for line in body:
+        f = line.split()
+        # terminals: the fields before the model name (or, for a C, its value)
+        count = next(k for k, field in enumerate(f[1:] + ["="]) if "sky130_fd_pr__" in field
+                     or "=" in field or re.fullmatch(r"[-+0-9.eE]+[a-zA-Z]*", field))
+        nets = [n.lower() for n in f[1:1 + count]]
+        if not any(n.startswith(prefix) for n in nets):
+            continue
+        if f[0][0] in "cC" and any(n not in outer and not n.startswith(prefix) for n in nets):
+            nets = [n if n in outer or n.startswith(prefix) else "vss" for n in nets]
+        elif any(n not in outer and not n.startswith(prefix) for n in nets):
+            raise SimError(f"int1: {f[0]} joins ota1's nets to {nets}")
+        renamed = [n[len(prefix):] if n.startswith(prefix) else outer[n] for n in nets]
+        lines.append(" ".join([f[0], *renamed, *f[1 + count:]]))
+    if sum(1 for line in lines if re.search(r"(?i)[np]fet", line)) < 10:
+        raise SimError("int1: fewer than 10 transistors on ota1's nets")
+    return f".subckt ota1 {' '.join(ota_ports)}\n" + "\n".join(lines) + "\n.ends ota1\n"
+
+
 
 def expose_ctlc(text, cell):
     """The netlist with the cell's CMFB sense node ctlc made a port."""
@@ -438,7 +481,7 @@ def ota(header, netlist, workdir, cell, cin, cf, cl, noise, swing, limits=False)
         for want, got in zip(SWING_POINTS, outputs):
             if abs(got - want) > 0.01 * abs(want):
                 raise SimError(f"{cell}: output {got:.3f} V where {want} V was held")
-        points = [*zip(outputs, gains), (0.0, r["a0_db"])]
+        points = [*zip(outputs[:len(SWING_POINTS)], gains), (0.0, r["a0_db"])]
         r["swing"] = sorted(points)
     if noise:
         # The charge that phase 2 moves onto Ci1 leaves the top-plate island, whose
@@ -555,6 +598,10 @@ def simulate(workdir=None, header=None, netlist=None, limits=False, drift=False)
     workdir.mkdir(parents=True, exist_ok=True)
     c = caps(header, netlist, workdir)
     cin1 = c["cs1"] + sum(c["dac"]) + c["ctp"]
+    text = Path(netlist).read_text()
+    if not re.search(r"(?im)^\.subckt\s+ota1\s", text):
+        netlist = Path(workdir) / "cells_ota1.spice"
+        netlist.write_text(text + ota1_from_int1(text))
     o1 = ota(header, netlist, workdir, "ota1", cin1, c["ci1"], CQ_LOAD_X1, True, True, limits)
     o2 = ota(header, netlist, workdir, "ota2", c["cs2"], c["ci2"], CQ_LOAD_X2, False, False, limits)
     k = comparators(header, netlist, workdir)
