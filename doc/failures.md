@@ -563,3 +563,42 @@ the fix. Newest last.
   solver it was at 12 us, as fast as the earlier `int1` with KLU (private
   runs, not kept). A change of the input bridges, tried first, did not help.
 - Fix: `startup` uses the default solver.
+
+## Model: the spectrum lost the flicker noise under the DC lobe
+- Failed: `spectrum.measure` filled the DC lobe (bins 1 to 6) with the mean
+  of bins 7 to 13, so 16.5 µVrms of 1/f noise from 10 Hz read 9.9 µV in a
+  2^14 record and 13.0 µV in 2^16, and the SNDR of one record scattered
+  0.69 dB over noise seeds (review finding R21).
+- Cause: 1/f noise has as much power in each decade, and most of the
+  10 Hz to 20 kHz band's decades lie below the lobe's edge (234 Hz at 2^16).
+  The scatter came mostly from the shaped quantization noise, which sits in
+  the top few bins of the band.
+- Fix: the caller passes the flicker's known in-band power; `measure` adds
+  its part below the lobe's edge from the 1/f density, and the lobe's fill
+  leaves out the neighbours' 1/f share. The SNDR record is 2^18 samples:
+  0.14 dB of seed scatter at tt (20 seeds), against 0.34 dB at 2^16.
+
+## Model: the OTA decks fell back to gmin stepping at every operating point
+- Failed: the model's `ota1` deck took 3.4 CPU-seconds at tt once it held
+  the output at four swing points, and 20 s as a DC sweep of the hold
+  source; the sweep's summing-node voltages also scattered by tens of µV
+  with the tolerances that let it run at all.
+- Cause: each .op (and each sweep point) failed its first Newton run and
+  went through ngspice's dynamic gmin stepping.
+- Fix: an .op and a one-point .ac at each swing point, with
+  `.option gminsteps=1`: the same operating points and gains (ocm_v and
+  every swing gain equal in the printed digits) in 2.6 s at ss_hot.
+
+## Agreement: the dc run's netlist has no ota1 of its own
+- Failed: the first post script on `dc` (ss_hot, +70 %) stopped with "no
+  subcircuit ota1", and with it every row of that run went unmeasured.
+- Cause: the dc deck instantiates `int1`, whose extracted netlist holds
+  `ota1` flattened (its nets named xota_*); sign-off writes no separate
+  `ota1` for a bench that does not instantiate it. The post script's
+  SIGNOFF_HEADER also names a file that is not written in a deck's run
+  folder.
+- Fix: the model carves `ota1` out of the extracted `int1` (the devices on
+  its xota_* nets, wiring to int1's other nets taken to ground; at tt its
+  gain reads 73.2 dB against 73.7 dB for sign-off's own extraction of the
+  cell), and the post script takes the header from the run's deck, above
+  its cells.

@@ -126,9 +126,42 @@ Decisions and DOUT in cycles 0 to 23 after the step:
   count the DAC applied in those cycles. In the private runs recorded for
   `dc` it applied the comparators' count.
 
-Not run: the other corners, mismatch draws, and overloads longer than 50
-cycles. The figures above come only from the two runs named here.
+Not run on transistors: the other corners, mismatch draws, and overloads
+longer than 50 cycles. The figures above come only from the two runs named
+here.
 
 ## Model
 
-(To be added with the model.)
+`model/overload.py` (bench `overload_model`, the first step of `make
+overload`) runs the same case on the model at each corner and mismatch
+draw, with every block parameter simulated there (`model/params.py`) and
+both OTAs' output limits (their outputs held beyond reach). Reset is
+released after 3 cycles as in `dc`; the input sits at ±0.9 V for 50 cycles
+more and then at 0 for 24. The model's states are those that each
+decision is formed from, so its recovery compares with
+recover_sampled_cycles above, not with the peaks within a cycle.
+
+The stable input range is the largest DC input (steps of 0.5 % of full
+scale from 80 %) up to which both integrators stay within ±0.6 V over 4,000
+cycles after 200, each sign apart, and the largest 6.5 kHz sine (steps of
+0.25 dB from -6 dBFS) that does the same. The comparators' untrimmed
+offsets of each draw are in (`cmp_offset_mv` is the largest, referred to y).
+
+Run on 2026-12-25 with the model of commit 7a844ef (the same code as the
+head for this case): the four corners, 20 draws each.
+
+| corner | recover_pos_cycles | recover_neg_cycles | stable DC, + (% of FS) | stable DC, - (% of FS) | stable sine (dBFS) | ota1 limit (V) | largest offset (mV at y) |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 4 | 87.5 to 94.5 | 87.0 to 95.0 | -1.0 to -0.5 | 1.720 to 1.730 | 13 to 102 |
+| ss_cold | 4 | 4 | 88.5 to 94.5 | 87.0 to 94.5 | -1.25 to -0.5 | 1.442 to 1.449 | 11 to 99 |
+| ss_hot | 4 | 4 | 88.5 to 94.5 | 86.5 to 95.0 | -1.25 to -0.5 | 1.445 to 1.456 | 7 to 112 |
+| ff_hot | 4 | 4 | 88.5 to 95.0 | 87.0 to 94.5 | -0.5 | 1.731 to 1.739 | 16 to 100 |
+
+- On every draw at every corner both integrators are back inside ±0.6 V
+  in 4 cycles after the step, as sampled, and stay inside; the transistor
+  run at tt gave 4 and 6 cycles as sampled (7 and 6 at the peaks). No reset
+  after repeated extreme codes is needed.
+- The stable range is at least 86.5 % of full scale for DC and -1.25 dBFS
+  for the sine on all 80 draws. The ideal loop holds to 95.5 % (and -0.5 dBFS); the
+  comparators' offsets (up to 112 mV referred to y, untrimmed) take up to
+  9 % of it. The datasheet states 86.5 %.
