@@ -9,13 +9,15 @@
 #   make crossings each block's shortest bench at the corners outside CI
 #   make overload  full-scale DC then 0: the model at every corner on 20 draws (with the
 #                  stable input range), transistors at tt both ways (about 13 min each)
+#   make datasheet the datasheet's plots at tt into doc/*.png (doc/plots.py): the model,
+#                  ota1's open loop and int1's settling on the extracted int1
 SHELL   := /bin/bash
 PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/ullshaper.toml
 BUILD   := build
 
-.PHONY: all rtl layout extracted sim test signoff review mismatch crossings overload clean
+.PHONY: all rtl layout extracted sim test signoff review mismatch crossings overload datasheet clean
 
 all: rtl
 
@@ -70,6 +72,10 @@ overload: rtl extracted
 	signoff sim $(CONFIG) overload_model --out $(BUILD)/overload/model -j 2
 	signoff sim $(CONFIG) overload --corner tt --samples 0 --at dcin=1.0 --out $(BUILD)/overload/pos -j 1
 	signoff sim $(CONFIG) overload --corner tt --samples 0 --at dcin=-1.0 --out $(BUILD)/overload/neg -j 1
+
+datasheet: extracted
+	signoff sim signoff/int1.toml settle --corner tt --out $(BUILD)/plots/settle
+	SETTLE_RUN=$(BUILD)/plots/settle/spec/settle/tt signoff sim $(CONFIG) datasheet --corner tt --samples 0 --out $(BUILD)/plots/model
 
 clean:
 	rm -rf $(BUILD)

@@ -144,5 +144,17 @@ if abs(drift_uv) gt 50
   echo "ERROR: settle: x1 moves $&drift_uv uV over the last 100 ns of the hold"
 end
 print t_ns step_v x1start_mv x1end drift_uv
+* x1 over the timed phase for doc/plots.py: ns from phase 2 rising, V
+let after = time ge tst
+let first = length(time) - mean(after) * length(after)
+let last = length(time) - 1
+let phase_ns = (time[first,last] - tp2) * 1e9
+let phase_x1 = dx1[first,last]
+set tranplot = $curplot
+setplot new
+let settle_ns = {$tranplot}.phase_ns
+let x1_v = {$tranplot}.phase_x1
+setscale settle_ns
+wrdata settle_x1.dat x1_v
 .endc
 .end
