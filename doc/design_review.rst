@@ -73,9 +73,15 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
      - Overload: in the ideal loop x2 grows without bound beyond about 0.97
        of full scale; no stable input range stated.
      - medium
-     - Open: the model that finds the stable range and the ``overload`` run
-       come with the model (listed in ``signoff/pending``).
-     - None yet.
+     - The model finds the stable range with each draw's comparator offsets
+       (at least 86.5 % of full scale for DC and -1.25 dBFS for a sine on
+       80 draws), and the datasheet states it. Recovery from 50 cycles of
+       full-scale DC takes 4 cycles (model, every corner and draw) and 7
+       and 6 cycles (transistors, tt), so no reset after repeated extreme
+       codes is built.
+     - ``make overload`` (bench ``overload_model`` at every corner on 20
+       draws, bench ``overload`` on transistors at tt); document
+       "Overload" (``doc/overload.md``).
    * - R8
      - At power-up the SR latches start mid-rail and the pointer stays
        unknown while common-mode checks pass.
@@ -88,8 +94,13 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
      - Planted fault 1 as first written (one DAC unit 10 % large) moves SNDR
        only to 75 to 79 dB and may go uncaught.
      - medium
-     - Fault 1 is one DAC unit 25 % small, naming row sndr.
-     - Open: comes with the model (listed).
+     - Fault 1 is DAC unit 0 of ``int1`` drawn 25 % small (and typed so in
+       the schematic, so LVS still matches), naming row sndr; the model
+       reads the unit from the extraction. The DAC term is printed per draw
+       (``dac_uvrms``).
+     - ``[[fault]] dac_unit_small`` in the sign-off run of e801e6a: caught
+       by row sndr, 71.6 to 74.3 dB on all 80 draws (78.6 to 82.6 dB
+       without the fault).
    * - R10
      - Planted fault 2 as first written (CMFB refresh on the wrong phase)
        still refreshes, so no row moves.
@@ -101,9 +112,12 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
      - ``ota1``'s flicker noise, about 16.5 µVrms at the input with its charge
        gain of about 2, is in neither the noise budget nor the sndr row.
      - medium
-     - Bench ``noise`` integrates it from 10 Hz at each corner; the model is
-       to take it from there (listed with row sndr).
-     - Bench ``noise`` (stretch row) at every corner.
+     - Bench ``noise`` integrates it from 10 Hz at each corner; the model
+       takes it from .noise of ``ota1`` in its network at each corner and
+       draw, referred to the input by (Cs1 + DAC + island)/Cs1, as a seeded
+       1/f sequence from 10 Hz.
+     - Bench ``noise`` (stretch row) at every corner; bench ``model`` prints
+       flicker_uvrms (rows sndr, sfdr).
    * - R11
      - ``settle`` timed the second step (0.5 to 1.0 V): RST_N rose 10 ns
        before p2r of cycle 2; step_v 0.461 V at ss_hot.
@@ -246,14 +260,19 @@ sign-off run" is the ``signoff run`` of ``.ci/run`` named in the README.
      - See the entry on ``ota1``'s gain at swing in the design failures.
      - ``ota1_ac`` prints the gain at rest and at ±0.3 and ±0.6 V
        differential output; gain_db is the worst of them (row ota1_gain).
+       The model takes ota1's gain at the same points, falling with |x1|
+       (bench ``model``).
    * - R21
      - The model's spectrum loses most of the flicker noise below the DC
        lobe's edge and scatters 0.69 dB over seeds with no mismatch, so the
        worst of 20 draws picks the worst record.
      - high
-     - Open: taken with the model's sign-off rows (longer record, flicker
-       added from its spectrum, seed scatter at most 0.2 dB).
-     - pytest cases to come with that work; rows sndr and sfdr are listed.
+     - A record of 2^18 samples; the 1/f noise below the DC lobe's edge
+       added from its known density, and left out of the lobe's fill. Seed
+       scatter 0.14 dB (tt parameters, 20 seeds).
+     - pytest (``tests/cases/noise_cases.json``): 16.5 µVrms of flicker
+       from 10 Hz read within 5 % at 2^16 and 2^18 samples; SNDR sd over
+       20 seeds without mismatch at most 0.2 dB; rows sndr and sfdr.
    * - R22
      - CI cost 334.8 CPU-minutes for 4ac2deb: past CI's 120 minutes on a
        2-core machine. 351 of the 424 points of a ``dc`` cycle sat in a

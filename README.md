@@ -35,18 +35,40 @@ so NTF = (1 - z^-1)^2 and STF = 1.
 
 ## Results
 
-The head does not pass its sign-off: the model's rows (`sndr`, `sfdr`,
-`agreement`), the flow's three rows and the CI cost are not met yet, and
-each is listed with its reason in `signoff/pending`. Every other row of the
-specification is met at the four corners and on both mismatch draws; the
-stretch row for noise (25 µVrms, a goal that does not gate) is missed at
-three corners. Figures below are from the `.ci/run` of commit 8756c0e (see
-Runtime) unless a line names another run. The commits after 8756c0e change
-this file, the reason text of `ci_cost` in `signoff/pending`, and
-`layout/int1.py` without changing its GDS (one route checker in place of
-two; KLayout's LayoutDiff finds the two GDS files equal), with the two
-layout fault patches moved to the new line numbers; `signoff/int1.toml` was
-rerun on that head (SIGNOFF PASS).
+Both configurations pass their sign-off in the `.ci/run` of commit e801e6a
+(2026-12-25, see Runtime): `signoff/int1.toml` SIGNOFF PASS, and
+`signoff/ullshaper.toml` SIGNOFF PASS with all 22 rows of the
+specification met at the four corners and on the mismatch draws and all
+three of its planted faults caught. The two stretch rows (84 dB peak SNDR
+and 25 µVrms of noise, goals that do not gate) are missed. One item stays
+open in `signoff/pending`: the CI cost, 188.6 CPU-minutes against the
+budget of 150. Figures below are from that run unless a line names
+another. The commits after e801e6a change documents only: this file, the
+datasheet, the design review and failures, `doc/offsets.md` and the
+reason text of `ci_cost`.
+
+The model's rows, from bench `model` (blocks simulated at each corner and
+draw, `int1` as drawn and extracted), worst and best of the 20 draws:
+
+| corner | `sndr` (dB, limit >= 78) | `sfdr` (dBc, limit >= 84) | in-band noise at -3.5 dBFS (µVrms) |
+|---|---|---|---|
+| tt | 79.10 to 81.58 | 85.83 to 94.62 | 35.5 to 47.2 |
+| ss_cold | 79.70 to 82.61 | 86.30 to 94.25 | 31.5 to 44.0 |
+| ss_hot | 78.59 to 81.10 | 84.85 to 93.90 | 37.5 to 50.0 |
+| ff_hot | 78.81 to 80.75 | 87.01 to 94.26 | 39.0 to 48.8 |
+
+Margins: `sndr` 0.59 dB and `sfdr` 0.85 dBc, both at ss_hot on draw 20,
+whose comparators carry 112 mV and 106 mV of offset (referred to y) on the
+two lower thresholds; without those offsets the same draw gives 80.9 dB,
+and its SFDR is the third harmonic. `agreement` (dc post script, limit
+0.5 % of span) reads 0, 0.21 % or 0.42 % at the twelve points, worst
+0.42 % at ff_hot, +70 %: a margin of 0.08 %, under one count in 120
+(0.21 %). The model's and the transistors' means over 120 cycles each sit
+within a count of the ideal code at every corner. Planted fault 1 (DAC
+unit 0 drawn 25 % small) takes `sndr` to 71.6 to 74.3 dB on all 80 draws.
+The noise terms per corner, the stable input range and the plots are in
+the datasheet (`doc/datasheet.md`); the overload case in
+`doc/overload.md`.
 
 `signoff/int1.toml`: SIGNOFF PASS. DRC clean in KLayout and Magic, LVS
 matched for `int1` and `ota1`, planted fault 3 caught. On the extracted
@@ -65,22 +87,22 @@ cores, which is about its CPU time.
 
 | corner, input | err_pct | swing_v | sampled swing | wrong decisions (worst, mV) | overlap (mV) | latch_upsets | run time (s) |
 |---|---|---|---|---|---|---|---|
-| tt, -70 % | 0.00 % | 0.356 V | 0.218 V | 0 (0) | 0.0 | 0 | 501 |
-| tt, 0 | 0.00 % | 0.081 V | 0.081 V | 0 (0) | 0.0 | 0 | 494 |
-| tt, +70 % | 0.21 % | 0.393 V | 0.207 V | 0 (0) | 0.0 | 0 | 503 |
-| tt, -70 %, draw 1 | 0.21 % | 0.354 V | 0.164 V | 0 (50) | 0.0 | 0 | 460 |
-| tt, -70 %, draw 2 | 0.21 % | 0.390 V | 0.215 V | 3 (79) | 0.0 | 0 | 474 |
-| tt, +70 %, draw 1 | 0.42 % | 0.386 V | 0.210 V | 0 (24) | 0.0 | 0 | 425 |
-| tt, +70 %, draw 2 | 0.42 % | 0.329 V | 0.173 V | 0 (33) | 9.0 | 0 | 441 |
-| ss_cold, -70 % | 0.21 % | 0.293 V | 0.213 V | 0 (0) | 0.0 | 0 | 520 |
-| ss_cold, 0 | 0.00 % | 0.054 V | 0.054 V | 0 (0) | 0.0 | 0 | 491 |
-| ss_cold, +70 % | 0.00 % | 0.288 V | 0.192 V | 0 (1) | 0.0 | 0 | 548 |
-| ss_hot, -70 % | 0.00 % | 0.336 V | 0.186 V | 0 (4) | 0.0 | 0 | 498 |
-| ss_hot, 0 | 0.00 % | 0.022 V | 0.022 V | 0 (0) | 0.0 | 0 | 441 |
-| ss_hot, +70 % | 0.00 % | 0.319 V | 0.199 V | 0 (7) | 0.0 | 0 | 501 |
-| ff_hot, -70 % | 0.00 % | 0.396 V | 0.209 V | 0 (0) | 0.0 | 0 | 402 |
-| ff_hot, 0 | 0.00 % | 0.036 V | 0.035 V | 0 (0) | 0.0 | 0 | 423 |
-| ff_hot, +70 % | 0.21 % | 0.371 V | 0.190 V | 0 (0) | 0.0 | 0 | 439 |
+| tt, -70 % | 0.00 % | 0.356 V | 0.218 V | 0 (0) | 0.0 | 0 | 488 |
+| tt, 0 | 0.00 % | 0.081 V | 0.081 V | 0 (0) | 0.0 | 0 | 463 |
+| tt, +70 % | 0.21 % | 0.393 V | 0.207 V | 0 (0) | 0.0 | 0 | 441 |
+| tt, -70 %, draw 1 | 0.21 % | 0.354 V | 0.164 V | 0 (50) | 0.0 | 0 | 380 |
+| tt, -70 %, draw 2 | 0.21 % | 0.390 V | 0.215 V | 3 (79) | 0.0 | 0 | 355 |
+| tt, +70 %, draw 1 | 0.42 % | 0.386 V | 0.210 V | 0 (24) | 0.0 | 0 | 357 |
+| tt, +70 %, draw 2 | 0.42 % | 0.329 V | 0.173 V | 0 (33) | 9.0 | 0 | 348 |
+| ss_cold, -70 % | 0.21 % | 0.293 V | 0.213 V | 0 (0) | 0.0 | 0 | 484 |
+| ss_cold, 0 | 0.00 % | 0.054 V | 0.054 V | 0 (0) | 0.0 | 0 | 418 |
+| ss_cold, +70 % | 0.00 % | 0.288 V | 0.192 V | 0 (1) | 0.0 | 0 | 561 |
+| ss_hot, -70 % | 0.00 % | 0.336 V | 0.186 V | 0 (4) | 0.0 | 0 | 424 |
+| ss_hot, 0 | 0.00 % | 0.022 V | 0.022 V | 0 (0) | 0.0 | 0 | 420 |
+| ss_hot, +70 % | 0.00 % | 0.319 V | 0.199 V | 0 (7) | 0.0 | 0 | 419 |
+| ff_hot, -70 % | 0.00 % | 0.396 V | 0.209 V | 0 (0) | 0.0 | 0 | 370 |
+| ff_hot, 0 | 0.00 % | 0.036 V | 0.035 V | 0 (0) | 0.0 | 0 | 372 |
+| ff_hot, +70 % | 0.21 % | 0.371 V | 0.190 V | 0 (0) | 0.0 | 0 | 361 |
 
 At the four corners every averaged code is within one code in 120 of the
 ideal (0.21 % of span at most; `track_tt` and `track`, limit 1 %, met), and
@@ -111,8 +133,10 @@ Other rows at tt, ss_cold, ss_hot and ff_hot:
 | x1 common mode off VCM at the end of `startup` (mV) | 8.7 | 12.6 | 12.5 | 7.6 | 25 |
 | `noise`, stretch row (µVrms, estimate from .noise) | 28.6 | 23.5 | 29.7 | 32.6 | <= 25 |
 
-Power at tt is 0.425 mW (limit 1.1 mW). Faults: the DWA pointer fault
-fails `logic_bench`; with VCM and the bias reference swapped on ota1's CMFB
+Power at tt is 0.425 mW (limit 1.1 mW). The routed DWA logic (bench
+`flow`) has 1.36 ns of setup slack and 0.136 ns of hold slack at the slow
+and fast corners with a 5 % derate, and no routing violation. Faults: the
+DWA pointer fault fails `logic_bench` (2704 mismatches); with VCM and the bias reference swapped on ota1's CMFB
 refresh caps, the output common mode in `ota1_ac` leaves VCM, the bench
 prints no gain, and `ota1_gain` fails at every corner, which signoff counts
 as caught.
@@ -137,32 +161,38 @@ machine may have 2 cores: at most 150 CPU-minutes.
 | `.ci/run` of commit ff735b5, clean clone, empty HOME, machine otherwise idle (2026-12-24): make test 88 passed, int1 SIGNOFF PASS, ullshaper SIGNOFF OPEN (spec 1214 s, faults 102 s), exit 0 | 22 min 38 s | 156.0 min |
 | `.ci/run` of commit d55fe53, clean clone, empty HOME (2026-12-25): as below, but planted fault 2's patch no longer applied to the redrawn `ota1` (faults ERROR, exit 1) | 21 min 18 s | 153.3 min |
 | `.ci/run` of commit 8756c0e, clean clone, empty HOME, machine otherwise idle (2026-12-25): make test 88 passed, int1 SIGNOFF PASS, ullshaper SIGNOFF OPEN (spec 1452 s, faults 130 s), exit 0; the same figures as the run of d55fe53 (values.csv identical), each simulation 10 to 25 % slower | 27 min 0 s | 189.3 min |
+| `.ci/run` of commit e801e6a, clean clone, empty HOME, machine otherwise idle (2026-12-25): make test 115 passed, int1 SIGNOFF PASS, ullshaper SIGNOFF PASS (spec 1333 s, faults 287 s), exit 0; the model, its post script on `dc`, planted fault 1 and the flow added | 27 min 55 s | 188.6 min |
 
-Run time of each simulation in the `.ci/run` of 8756c0e (wall time of one
-ngspice thread among eight runs on eight cores, about its CPU time):
+Run time of each simulation in the `.ci/run` of e801e6a (wall time of one
+thread among eight runs on eight cores, about its CPU time):
 
 | bench | runs | each (s) | total (CPU-min) |
 |---|---|---|---|
-| `dc`, 4 corners x 3 inputs | 12 | 402 to 548 | 96.0 |
-| `dc`, 2 draws x 2 inputs at tt | 4 | 425 to 474 | 30.0 |
-| `startup` | 4 | 551 to 684 | 40.2 |
-| `ota1_ac` (extracted ota1) | 4 | 68 to 88 | 5.4 |
-| `ota2_ac`, `settle`, `noise` | 12 | 38 to 57 | 8.7 |
-| faults (`ota1_ac` with fault 2 at 4 corners, the logic bench) | | | 2.2 (wall) |
-| `int1.toml` (DRC, LVS, PEX, `settle` and `drift` at 4 corners, fault 3) | | | under 1 (wall) |
+| `dc`, 4 corners x 3 inputs | 12 | 361 to 561 | 87.0 |
+| `dc`, 2 draws x 2 inputs at tt | 4 | 348 to 380 | 24.0 |
+| `dc` post script (model, agreement) | 16 | 7 to 10 | 2.3 |
+| `startup` | 4 | 451 to 578 | 33.6 |
+| `model`, 4 corners x 20 draws | 80 | 6 to 10 | 9.9 |
+| planted fault 1 (`model` again, 80 runs, after `make extracted`) | 80 | 6 to 9 | 9.2 |
+| `ota1_ac` (extracted ota1) | 4 | 73 to 93 | 5.8 |
+| `ota2_ac`, `settle`, `noise` | 12 | 34 to 55 | 8.5 |
+| planted fault 2 (`ota1_ac` at 4 corners) | 4 | 69 to 79 | 4.9 |
+| `flow` (ORFS on 2 threads, then OpenSTA) | 1 | 71 | about 1.6 |
+| `int1.toml` (DRC, LVS, PEX, `settle` and `drift` at 4 corners, fault 3) | | | under 2 (wall) |
 
 The 150 CPU-minute budget is not met (key `ci_cost` in `signoff/pending`).
-The 16 `dc` runs are most of it. Nearly the same work (without fault 2's
-four `ota1_ac` runs) took 153.3 CPU-minutes in the run of d55fe53 half an
-hour earlier (`dc` 295 to 449 s, `startup` 444 to 566 s
-a run), so the machine's speed moves the figure by a fifth. `startup` costs
-more than before this head (330 to 460 s in the run of ff735b5): with the mirrored `int1` it
-runs on the default sparse solver, since KLU crawled after the supply ramp
-at tt (design failures, "startup: KLU crawled after the supply ramp at
-tt"). `.option bypass=1` would save about a fifth of `dc` but moved the
-averaged code at +70 % by one in 120 at each corner, so it is not taken. On
-a 2-core machine the whole run takes about half its CPU time in wall time
-(about 95 minutes for this run), inside CI's 120 minutes.
+The 16 `dc` runs are most of it; the model's rows and planted fault 1 add
+about 19 CPU-minutes, within the architecture's estimate of 28, and the
+flow and the post script 4 more. The machine's speed moves the total by
+about a fifth between runs: the run of 8756c0e took 189.3 CPU-minutes
+without the model, and that of d55fe53, half an hour before it, 153.3 for
+nearly the same work. `startup` runs on the default sparse solver, since
+KLU crawled after the supply ramp at tt (design failures, "startup: KLU
+crawled after the supply ramp at tt"). `.option bypass=1` would save about
+a fifth of `dc` but moved the averaged code at +70 % by one in 120 at each
+corner, so it is not taken. On a 2-core machine the whole run takes about
+half its CPU time in wall time (about 95 minutes for this run), inside
+CI's 120 minutes.
 
 ## Blocks
 
@@ -216,6 +246,46 @@ doc/int1_layout.png`).
 
 ![int1 layout](doc/int1_layout.png)
 
+## Model of errors and noise
+
+`model/modulator.py` clocks the architecture's loop once a sample, in
+volts, with every error term of the circuit; `model/params.py` simulates the
+blocks that size those terms, at the corner and mismatch draw that sign-off
+hands over; `model/spectrum.py` measures SNDR and SFDR. The command bench
+`model` (`model/bench.py`) joins them, once for each corner and draw.
+
+| term | how the model takes it | from |
+|---|---|---|
+| finite gain | charge balance at each summing node, with Cs, the DAC units and the node's parasitic; ota1's incremental gain falls with its output (its summing node sits at the integral of 1/A over the output) | `ota1` held at 0, ±0.3 and ±0.6 V differential output (the swing points of `ota1_ac`), `ota2` at rest, both in their integration-phase networks |
+| settling | a fraction exp(-t/tau) of each step left at the phase's end: integration from the OTA's closed-loop crossover, sampling from the switches' Ron x Cs | the same OTA decks; the input gates and top-plate switches copied from `int1` and `int2` |
+| coefficients and DAC units | Cs1, Ci1, the four DAC units (each side), Cs2, Ci2 and the summing weights as ngspice evaluates each cap_mim_m3_1 at the draw, plus the extracted wiring between plates | `int1` as drawn, `int2`, four `qsum` |
+| DAC mismatch with DWA | each unit's capacitance, rotated by the pointer of `model/dwa.py` (the logic's) | as above |
+| comparator offsets | each comparator's trip point (untrimmed), referred to y through its own summing network, with its threshold weight | the four comparators by successive approximation |
+| input offset | x1's drift a cycle over b1 (for agreement) | the drift bench on the drawn `int1`, four cycles |
+| 8kT/Cs | white, at each integrator's input, at the corner's temperature | Cs1, Cs2 above |
+| ota1 thermal and flicker | seeded sequences sized from .noise of the summing node, referred to the input by (Cs1 + DAC + island)/Cs1 (about 2); flicker 1/f from 10 Hz | .noise of `ota1` in its network: estimates from .noise, since ngspice has no periodic noise analysis |
+| swing limits | both states clipped at the OTAs' output limits (overload) | each OTA's output held beyond reach |
+
+The SNDR record is 2^18 samples of a 6.5 kHz sine at -3.5 dBFS (k prime
+cycles, 7-term Blackman-Harris window); the 1/f noise that the window's DC
+lobe hides (below 63 Hz) is added from its known density. Over 20 noise
+seeds with the mismatch held, the SNDR of one record scatters by 0.14 dB
+(tt parameters, pytest case `noise_cases.json`). SFDR is read on 2^16
+samples at -6 dBFS. The noise seed of a run is its mismatch seed. A run
+took 6.0 to 9.6 s on one thread, ngspice included, in the `.ci/run` of
+e801e6a (7.6 to 8.9 CPU-seconds measured with `time` at ss_hot).
+
+`model/agree.py`, the post script of `dc`, simulates the blocks again in
+the run's own folder at the same corner (with `ota1` carved from the
+extracted `int1`, which is how that run's netlist holds it), runs the model
+over the same cycles 19 to 138 after a reset released after cycle 2, and
+prints `diff_pct`. Planted fault 1 (`tests/faults/dac_unit_small.patch`)
+draws DAC unit 0 of `int1` 25 % small, and types it so in the schematic so
+that LVS still matches; the model reads the small unit from the
+extraction. `make overload` runs the overload case on the model at every
+corner and draw and on transistors at tt (`doc/overload.md`). `make
+datasheet` writes the datasheet's plots (`doc/plots.py`).
+
 ## Set-up commands
 
     make sim     # the modulator at typical: +70 % DC and a short sine, codes and swings
@@ -229,13 +299,16 @@ models, and `int1.toml`, kind analog, with DRC, LVS, the extracted
 settling row and the drift row `int1_drift`). Outside CI, `make mismatch` runs `quant` on 20 fixed-seed
 mismatch draws at tt and prints each comparator's untrimmed offset, and
 `make crossings` runs each block's shortest bench at the corners outside CI
-(`benches/crossings.toml`).
+(`benches/crossings.toml`), `make overload` runs the overload case on the
+model at every corner and draw and on transistors at tt, and `make
+datasheet` writes the datasheet's plots (it needs matplotlib).
 
 The project needs these tools on the machine: ngspice (45, with XSPICE and
-the Icarus shim for d_cosim), Icarus Verilog, GNU make, Python 3 with pytest,
-Magic, netgen and KLayout with its Python module (`$PYTHON_EXE`), the SKY130
-kit under `$PDK_ROOT` (sky130A), and **signoff**, the project's sign-off
-command. signoff judges every row of the locked specification; its last line
+the Icarus shim for d_cosim), Icarus Verilog, GNU make, Python 3 with pytest
+and numpy (matplotlib for the plots), Magic, netgen and KLayout with its
+Python module (`$PYTHON_EXE`), the stock OpenROAD flow (`$FLOW_HOME`, for
+the DWA logic's flow), the SKY130 kit under `$PDK_ROOT` (sky130A), and
+**signoff**, the project's sign-off command. signoff judges every row of the locked specification; its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending`.
 
@@ -290,10 +363,11 @@ that everything that failed stands in `signoff/pending`.
 | folder | what |
 |---|---|
 | `ip/` | one leaf cell a file, and the top `ullshaper.spice` |
-| `benches/` | plain ngspice decks: `dc`, `ota1_ac`, `ota2_ac`, `settle`, `settle_int1`, `drift`, `startup`, `noise` (rows); `quant`, `clkgen`, `cosim`, `spike`, `sine` (design and review benches); `decisions.inc` (time points over each decision); `crossings.toml` and `offsets.py` |
+| `benches/` | plain ngspice decks: `dc`, `ota1_ac`, `ota2_ac`, `settle`, `settle_int1`, `drift`, `startup`, `noise` (rows); `quant`, `clkgen`, `cosim`, `spike`, `sine`, `overload` (design and review benches); `decisions.inc` (time points over each decision); `crossings.toml` and `offsets.py` |
 | `layout/` | `int1.py`, the klayout.db script that draws `int1`; `merge_fingers.py`, which folds the fingers of Magic's netlist of `int1` back into devices; `couplings.py`, which reads each clock and DAC line's coupling onto the top plates from Magic's netlist |
 | `rtl/` | the DWA logic and its co-simulation wrapper |
-| `model/` | the ideal loop of the architecture (`loop.py`) and the DWA pointer (`dwa.py`); the model of errors and noise is not built yet |
+| `flow/` | the DWA logic through the stock OpenROAD flow and OpenSTA at the slow and fast corners (`run.sh`, the command bench `flow`) |
+| `model/` | the ideal loop (`loop.py`), the DWA pointer (`dwa.py`), the model of errors and noise (`modulator.py`), its block simulations (`params.py`), SNDR and SFDR (`spectrum.py`), the sign-off bench `model` (`bench.py`), the dc post script (`agree.py`) and the overload case (`overload.py`) |
 | `signoff/` | `ullshaper.toml` (kind models), `int1.toml` (kind analog), the locked limits copies, `pending` |
-| `tests/` | pytest, the Icarus bench of the logic (`tests/rtl/`), `faults/*.patch` |
-| `doc/` | `design_review.rst`, `failures.md`, `offsets.md` (comparator offsets over 20 draws), `crossings.md` (the corners outside CI), `couplings.md` (lines onto the top-plate islands), `int1_layout.png` |
+| `tests/` | pytest, its inputs (`cases/`), the Icarus bench of the logic (`tests/rtl/`), the planted faults (`faults/*.patch`) |
+| `doc/` | `datasheet.md`; `design_review.rst`, `failures.md`, `offsets.md` (comparator offsets over 20 draws), `crossings.md` (the corners outside CI), `couplings.md` (lines onto the top-plate islands), `overload.md`; the plots written by `plots.py` (`make datasheet`) and `int1_layout.png` |

@@ -82,7 +82,8 @@ the fix. Newest last.
 - Cause: standard-Vt transmission gates barely conduct near 0.9 V there.
 - Fix: lvt switches. Their larger charge injection when p1d opens moves every
   threshold outward: 7.5 to 28.5 mV in y at tt and ss_hot (bench `quant`,
-  trip points in the review, R1); open, see the pending list.
+  trip points in the review, R1). Kept: the shifts are shaped with the
+  quantization error, and rows track and swing hold at every corner.
 
 ## noise bench: no data for .noise after the transient
 - Failed: `.noise` stopped with "no data saved for Noise analysis".

@@ -18,8 +18,10 @@ No trim exists.
 
 Against the architecture's budget (sigma at most 40 mV referred to y), two
 comparators are 0.6 mV over and two within it. In the loop these offsets are
-shaped with the quantization error; their effect on SNDR is left to the model
-of errors and noise, which is not built yet.
+shaped with the quantization error. The model of errors and noise finds
+each draw's trip points itself (bench `model`) and carries them into SNDR,
+SFDR and the stable input range (README, section "Model of errors and
+noise"; `doc/overload.md`).
 
 The same runs also printed, per draw (min..max over the 20):
 - trip points th0..th3: -768.7..-601.6, -313.0..-156.7, 128.3..255.3 and
