@@ -188,6 +188,13 @@ def summing_node(points, span=2.0, step=1e-3):
     return float(grid[0]), 1 / step, table.tolist()
 
 
+def dac_levels(params):
+    """The DAC's level (V differential) for each 4-bit select word: the selected
+    units on VREFP, the others on VREFN, each weighted by its capacitance."""
+    return [params.vref / dwa.UNITS * sum((2 * (s >> i & 1) - 1) * w for i, w in enumerate(params.dac_weights))
+            for s in range(1 << dwa.UNITS)]
+
+
 def left(t, tau):
     """Fraction of a linear-settling step left after t: exp(-t/tau)."""
     return math.exp(-t / tau) if tau > 0 else 0.0
@@ -297,8 +304,7 @@ def simulate(params, u, seed=0, reset_cycles=0, use_dwa=True, noise_terms=NOISE_
     after_low = [t * scale + off + p.decision_shift for t, off in zip(loop.THRESHOLDS, p.cmp_offsets)]
     after_high = [t * scale + off - p.decision_shift for t, off in zip(loop.THRESHOLDS, p.cmp_offsets)]
     t0, t1, t2, t3 = zip(after_low, after_high)
-    level = [p.vref / dwa.UNITS * sum((2 * (s >> i & 1) - 1) * w for i, w in enumerate(p.dac_weights))
-             for s in range(1 << dwa.UNITS)]
+    level = dac_levels(p)
     vmax1, vmax2 = p.vmax1, p.vmax2
 
     swing = bool(p.gain1_swing)
@@ -395,6 +401,19 @@ def coherent_sine(dbfs, length=RECORD, lead=LEAD, target_hz=TONE_HZ):
     return amplitude * np.sin(phase), k * FS / length
 
 
+def injected(params, u, tone_hz, seed, flicker_v2=0.0):
+    """Each noise term's own sequence in band (uVrms), referred to u (int2's
+    switch noise through int1: (n2[n+1] - n2[n]) Ci1/Cs1), added to the sine u
+    and measured as the runs are; flicker_v2 as spectrum.measure takes it."""
+    figures = {}
+    for term in NOISE_TERMS:
+        at_u, at_x1 = noise(params, u.size, seed, (term,))
+        referred = at_u + np.append(np.diff(at_x1), 0.0) * params.ci1 / params.cs1
+        known = flicker_v2 if term == "ota1_flicker" else 0.0
+        figures[term] = spectrum.measure(u[LEAD:] + referred[LEAD:], tone_hz, flicker_v2=known).noise_vrms * 1e6
+    return figures
+
+
 @dataclass(frozen=True)
 class Figures:
     sndr_db: float              # at -3.5 dBFS, every term on
@@ -439,13 +458,8 @@ def measure_sine(params, seed=0, length=RECORD, use_dwa=True):
         terms[term] = result.noise_vrms * 1e6
         excess = result.noise_vrms ** 2 - ideal.noise_vrms ** 2
         shares[term] = math.copysign(math.sqrt(abs(excess)), excess) * 1e6
-    injected = {}
-    for term in NOISE_TERMS:
-        at_u, at_x1 = noise(params, u.size, seed, (term,))
-        referred = at_u + np.append(np.diff(at_x1), 0.0) * params.ci1 / params.cs1
-        injected[term] = spectrum.measure(u[LEAD:] + referred[LEAD:], tone_hz).noise_vrms * 1e6
     return Figures(full.sndr_db, spurs.sfdr_dbc, full.tone_dbfs, full.noise_vrms * 1e6,
-                   ideal.noise_vrms * 1e6, terms, shares, injected)
+                   ideal.noise_vrms * 1e6, terms, shares, injected(params, u, tone_hz, seed))
 
 
 @dataclass(frozen=True)
@@ -460,10 +474,7 @@ class Measured:
 def dac_error(params, run):
     """The DAC's level less the ideal level of each cycle's code (V, referred to u):
     the unit mismatch that DWA shapes."""
-    level = np.array([params.vref / dwa.UNITS * sum((2 * (s >> i & 1) - 1) * w
-                                                   for i, w in enumerate(params.dac_weights))
-                      for s in range(1 << dwa.UNITS)])
-    return level[run.sel] - (run.codes - 2) * params.vref / 2
+    return np.array(dac_levels(params))[run.sel] - (run.codes - 2) * params.vref / 2
 
 
 def measure(params, seed=0, length=RECORD, sfdr_length=RECORD, use_dwa=True):
@@ -482,12 +493,7 @@ def measure(params, seed=0, length=RECORD, sfdr_length=RECORD, use_dwa=True):
     u6, tone6_hz = coherent_sine(SFDR_DBFS, sfdr_length)
     spurs = spectrum.measure_codes(simulate(params, u6, seed, use_dwa=use_dwa).codes[LEAD:], tone6_hz,
                                    flicker_v2=flicker_v2)
-    terms = {}
-    for term in NOISE_TERMS:
-        at_u, at_x1 = noise(params, u.size, seed, (term,))
-        referred = at_u + np.append(np.diff(at_x1), 0.0) * params.ci1 / params.cs1
-        known = flicker_v2 if term == "ota1_flicker" else 0.0
-        terms[term] = spectrum.measure(u[LEAD:] + referred[LEAD:], tone_hz, flicker_v2=known).noise_vrms * 1e6
+    terms = injected(params, u, tone_hz, seed, flicker_v2)
     terms["dac"] = spectrum.measure(u[LEAD:] - dac_error(params, run)[LEAD:], tone_hz).noise_vrms * 1e6
     return Measured(full.sndr_db, spurs.sfdr_dbc, full.tone_dbfs, full.noise_vrms * 1e6, terms)
 

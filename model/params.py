@@ -65,12 +65,17 @@ def ngspice(deck_text, name, workdir):
     return log
 
 
+def values(log, key):
+    """Every number printed as 'key = number' in a log, in order."""
+    return [float(v) for v in re.findall(rf"(?m)^\s*{re.escape(key)}\s*=\s*([-+0-9.eE]+)\s*$", log)]
+
+
 def value(log, key):
-    """The number printed as 'key = number' in a log."""
-    m = re.search(rf"(?m)^\s*{re.escape(key)}\s*=\s*([-+0-9.eE]+)\s*$", log)
-    if not m:
+    """The first number printed as 'key = number' in a log."""
+    found = values(log, key)
+    if not found:
         raise SimError(f"no value for {key}")
-    return float(m.group(1))
+    return found[0]
 
 
 def subckt(netlist, name):
@@ -179,6 +184,8 @@ def caps(header, netlist, workdir):
               if "tn" in (a, b) and not ({a, b} - {"tn"}) <= {"bn", "dn0", "dn1", "dn2", "dn3"})
     r.update(cs1=(cs_p + cs_n) / 2, ci1=(ci_p + ci_n) / 2, ctp=(ctp + ctn) / 2,
              dac=[(a + b) / 2 for a, b in zip(dac_p, dac_n)], dac_p=dac_p, dac_n=dac_n)
+    # the input plate's whole capacitance in phase 2: Cs1, the DAC units, the island
+    r["cin1"] = r["cs1"] + sum(r["dac"]) + r["ctp"]
 
     # int2 (schematic: no wiring of its own)
     u2 = inst["xi2"][1]
@@ -302,7 +309,6 @@ def ota1_from_int1(netlist_text):
     return f".subckt ota1 {' '.join(ota_ports)}\n" + "\n".join(lines) + "\n.ends ota1\n"
 
 
-
 def expose_ctlc(text, cell):
     """The netlist with the cell's CMFB sense node ctlc made a port."""
     pat = re.compile(rf"(?im)^(\.subckt\s+{cell}\s+[^\n]*)$")
@@ -391,11 +397,6 @@ SWING_POINTS = (-0.6, -0.3, 0.3, 0.6)
 BEYOND = 1.8            # V differential, past any output the OTA reaches
 
 
-def values(log, key):
-    """Every number printed as 'key = number' in a log, in order."""
-    return [float(v) for v in re.findall(rf"(?m)^\s*{re.escape(key)}\s*=\s*([-+0-9.eE]+)\s*$", log)]
-
-
 def read_xy(path):
     xs, ys = [], []
     for line in Path(path).read_text().split("\n"):
@@ -440,12 +441,11 @@ def ota(header, netlist, workdir, cell, cin, cf, cl, noise, swing, limits=False)
     local = Path(workdir) / f"{cell}_cells.spice"
     local.write_text(text)
     ib = "ib1" if cell == "ota1" else "ib2"
+    held = [*(SWING_POINTS if swing else ()), *((-BEYOND, BEYOND) if limits else ())]
     deck = OTA_DECK.format(cell=cell, header=header, netlist=local.name, vcm=VCM,
                            ibias=IBIAS, cin=cin, cf=cf, cl=cl, ib=ib,
                            noise=NOISE.format(name=cell) if noise else "",
-                           swing=SWING.format(points=" ".join(f"{v:g}" for v in
-                                                              (*(SWING_POINTS if swing else ()),
-                                                               *((-BEYOND, BEYOND) if limits else ())))))
+                           swing=SWING.format(points=" ".join(f"{v:g}" for v in held)))
     log = ngspice(deck, cell, workdir)
     ocm = value(log, "ocm_v")
     if abs(ocm - VCM) > 0.025:
@@ -470,7 +470,6 @@ def ota(header, netlist, workdir, cell, cin, cf, cl, noise, swing, limits=False)
     r = {"a0_db": 20 * math.log10(abs(a[0])), "beta": beta, "cg": cg,
          "fc_hz": fc, "tau_s": 1 / (2 * math.pi * fc), "h0_db": 20 * math.log10(h0)}
     outputs, gains = values(log, "swing_vo"), values(log, "swing_db")
-    held = [*(SWING_POINTS if swing else ()), *((-BEYOND, BEYOND) if limits else ())]
     if len(outputs) != len(held) or len(gains) != len(held):
         raise SimError(f"{cell}: {len(outputs)} held outputs read, not {len(held)}")
     if limits:
@@ -597,12 +596,11 @@ def simulate(workdir=None, header=None, netlist=None, limits=False, drift=False)
     workdir = Path(workdir or os.environ.get("SIGNOFF_DIR") or ".")
     workdir.mkdir(parents=True, exist_ok=True)
     c = caps(header, netlist, workdir)
-    cin1 = c["cs1"] + sum(c["dac"]) + c["ctp"]
     text = Path(netlist).read_text()
     if not re.search(r"(?im)^\.subckt\s+ota1\s", text):
         netlist = Path(workdir) / "cells_ota1.spice"
         netlist.write_text(text + ota1_from_int1(text))
-    o1 = ota(header, netlist, workdir, "ota1", cin1, c["ci1"], CQ_LOAD_X1, True, True, limits)
+    o1 = ota(header, netlist, workdir, "ota1", c["cin1"], c["ci1"], CQ_LOAD_X1, True, True, limits)
     o2 = ota(header, netlist, workdir, "ota2", c["cs2"], c["ci2"], CQ_LOAD_X2, False, False, limits)
     k = comparators(header, netlist, workdir)
     sw = switches(header, netlist, workdir)
@@ -639,8 +637,7 @@ def model_params(blocks):
         offsets.append(th * (w["t"] / w["u"] - mean["t"] / mean["u"]) + trip * w["top"] / w["u"])
 
     # ota1's noise at the summing node, referred to the input by Cin/Cs1 (about 2)
-    cin1 = c["cs1"] + sum(c["dac"]) + c["ctp"]
-    referred = cin1 / c["cs1"]
+    referred = c["cin1"] / c["cs1"]
     sw = blocks["switches"]
     return modulator.Params(
         cs1=c["cs1"], ci1=c["ci1"], c_dac_unit=unit, dac_weights=weights,
