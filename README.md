@@ -43,9 +43,13 @@ three of its planted faults caught. The two stretch rows (84 dB peak SNDR
 and 25 µVrms of noise, goals that do not gate) are missed. One item stays
 open in `signoff/pending`: the CI cost, 188.6 CPU-minutes against the
 budget of 150. Figures below are from that run unless a line names
-another. The commits after e801e6a change documents only: this file, the
-datasheet, the design review and failures, `doc/offsets.md` and the
-reason text of `ci_cost`.
+another. The commits after e801e6a change documents (this file, the
+datasheet, the design review and failures, `doc/offsets.md`, the reason
+text of `ci_cost`) and, in one commit, the model's code without changing
+what it computes (one DAC level table, one injected-noise measurement):
+bench `model` at tt, draw 1, and the dc post script at tt, +70 %, rerun
+by hand on that CI run's folders, printed the same lines. CI was not run
+again after it.
 
 The model's rows, from bench `model` (blocks simulated at each corner and
 draw, `int1` as drawn and extracted), worst and best of the 20 draws:
